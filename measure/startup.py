@@ -1,0 +1,59 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .waveform import MeasureError, crossings, mean, read
+
+COLUMNS = ("en", "vpos", "vneg", "top", "vhi", "bottom")
+VPOS_MIN = 3.9
+VNEG_MAX = -1.8
+
+
+def settled_after(time, values, final):
+    """First time after which values stay at least 90% of the way from 0 to final."""
+    outside = np.abs(values) < 0.9 * abs(final)
+    if outside[-1]:
+        raise MeasureError("the rail ends outside 90% of its final value")
+    last = np.nonzero(outside)[0]
+    return time[last[-1] + 1] if len(last) else time[0]
+
+
+def junction_forward_v(columns):
+    """Largest forward bias of an n-well junction (T or VPOS above VHI) or an isolated p-well junction (VNEG above B)."""
+    return max(np.max(columns["top"] - columns["vhi"]), np.max(columns["vpos"] - columns["vhi"]), np.max(columns["vneg"] - columns["bottom"]))
+
+
+def figures(time, columns, tail):
+    enable = crossings(time, columns["en"], 0.5 * columns["en"].max(), rising=True)
+    if len(enable) != 1:
+        raise MeasureError(f"EN rises {len(enable)} times, expected once")
+    final = {rail: mean(time, columns[rail], time[-1] - tail, time[-1]) for rail in ("vpos", "vneg")}
+    done = max(settled_after(time, columns[rail], final[rail]) for rail in final)
+    return {
+        "margin_mv": 1e3 * min(final["vpos"] - VPOS_MIN, VNEG_MAX - final["vneg"]),
+        "t90_us": 1e6 * (done - enable[0]),
+        "junction_fwd_mv": 1e3 * junction_forward_v(columns),
+        "vpos_end": final["vpos"],
+        "vneg_end": final["vneg"],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default="startup.txt")
+    parser.add_argument("--tail", type=float, default=1e-6, help="seconds averaged at the end for the final values")
+    options = parser.parse_args()
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.file)
+    try:
+        time, columns = read(path, COLUMNS)
+        found = figures(time, columns, options.tail)
+    except MeasureError as error:
+        sys.exit(f"startup: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
