@@ -1,0 +1,34 @@
+.subckt pump_core VIN VSS VPOS VNEG P1 P2 P3
+
+* WELL BIAS
+Xwell VIN VPOS T VHI well_select
+XCvhi VHI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=10 m=10  $ 10 pF reservoir for the S1 and S2 gate edges
+
+* SWITCH DRIVERS
+* S3 and S5 go through VIN-to-VIN copies of lvlshift_pos so that every switch gate sees the same driver delay.
+Xls1 P1 G1N G1P VIN VHI VSS lvlshift_pos
+Xls2 P2 G2N G2 VIN VHI VSS lvlshift_pos
+Xdr3 P3 G3 G3N VIN VIN VSS lvlshift_pos
+Xdr5 P2 G5N G5 VIN VIN VSS lvlshift_pos
+Xls4 P1 G4 VIN VNEG VSS lvlshift_neg
+Xls6 P3 G6 VIN VNEG VSS lvlshift_neg
+
+* SWITCHES AND FLYING CAPACITOR
+Xsw T B VIN VSS VPOS VNEG VHI G1P G1N G2 G3 G4 G5 G6 pump_switches
+XCf T B sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=80 m=80  $ 120 pF, top plate on T
+
+* Bottom plate to substrate, metal3 area capacitance 12.37 aF/um2 times 60000 um2.
+Cbottom B VSS 0.74p
+
+* WIRE LOAD ESTIMATES
+Cwire_t T VSS 0.5p
+Cwire_b B VSS 0.3p
+Cwire_g1p G1P VSS 20f
+Cwire_g1n G1N VSS 20f
+Cwire_g2 G2 VSS 20f
+Cwire_g3 G3 VSS 20f
+Cwire_g4 G4 VSS 20f
+Cwire_g5 G5 VSS 20f
+Cwire_g6 G6 VSS 20f
+
+.ends pump_core
