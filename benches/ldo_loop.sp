@@ -1,4 +1,4 @@
-LDO loop gain by voltage injection at the feedback node
+LDO loop gain by voltage injection in the feedback path
 
 .param iload=1m
 
@@ -9,10 +9,13 @@ vref ref 0 1.2
 rref ref vref 10k
 
 * LOOP UNDER TEST
-xcore vdd 0 vref fbx vdd 0 vout ldo_core
-xdiv vout fbd 0 ldo_divider
+* The injection sits where the divider takes VOUT. The regulator output is the low-impedance
+* side there, so the voltage injection reads the loop exactly. At FB itself the divider's 27 kOhm
+* against the input pair's gate capacitance adds a false notch near 6 MHz.
+xcore vdd 0 vref fb vdd 0 vout ldo_core
+xdiv vsense fb 0 ldo_divider
 xcldo vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=222
-vinj fbx fbd dc 0 ac 1
+vinj vsense vout dc 0 ac 1
 
 * PUMP LOAD, CHARGE PHASE
 iload vout 0 {iload}
@@ -20,9 +23,9 @@ cf vout nf 120p
 rf nf 0 150
 
 .control
-save v(fbx) v(fbd) v(vout)
-ac dec 100 1k 200meg
-let loop = -v(fbd)/v(fbx)
+save v(vsense) v(vout)
+ac dec 100 1k 100meg
+let loop = -v(vout)/v(vsense)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac ugf when loop_db=0

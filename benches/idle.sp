@@ -1,0 +1,30 @@
+agapump supply current with both outputs unloaded
+
+.include ../spice/ldo.spice
+.include ../spice/clkgen.spice
+.include ../spice/pump_core.spice
+.include ../spice/pump.spice
+.include ../spice/agapump.spice
+
+.param fclk=6meg
+
+vsup sup 0 dc {vdd}
+rsup sup vdd 1
+vref ref 0 1.2
+rref ref vref 10k
+ven en_src 0 {vdig}
+ren en_src en 1k
+vclk clk_src 0 pulse(0 {vdig} 0 1n 1n {0.5/fclk - 1n} {1/fclk})
+rclk clk_src clk 1k
+
+xdut vdd 0 vref en clk vpos vneg vldo agapump
+
+* Outputs start near their unloaded levels, so the window sees no charging current.
+.ic v(vpos)=4.35 v(vneg)=-2.15
+.tran 0.5n 20u
+.save i(vsup) v(vpos) v(vneg)
+.meas tran isup avg i(vsup) from=10u to=20u
+.meas tran idd_ua param='-isup * 1e6'
+.meas tran vpos_idle avg v(vpos) from=10u to=20u
+.meas tran vneg_idle avg v(vneg) from=10u to=20u
+.end

@@ -1,0 +1,37 @@
+agapump start-up from both rails at ground
+
+.include ../spice/ldo.spice
+.include ../spice/clkgen.spice
+.include ../spice/pump_core.spice
+.include ../spice/pump.spice
+.include ../spice/agapump.spice
+
+.param iload=50u fclk=6meg
+
+* SUPPLY, REFERENCE, ENABLE AT 1 US, CLOCK
+vsup sup 0 dc {vdd}
+rsup sup vdd 1
+vref ref 0 1.2
+rref ref vref 10k
+ven en_src 0 pwl(0 0 1u 0 1.001u {vdig})
+ren en_src en 1k
+vclk clk_src 0 pulse(0 {vdig} 0 1n 1n {0.5/fclk - 1n} {1/fclk})
+rclk clk_src clk 1k
+
+xdut vdd 0 vref en clk vpos vneg vldo agapump
+
+* LOADS
+* Current sinks that fade out within 0.1 V of ground, so they never pull a rail past it.
+bload_pos vpos 0 i = {iload} * tanh(max(v(vpos), 0) / 0.1)
+bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
+
+.tran 0.5n 35u uic
+.save v(en) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(en) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
+.endc
+.end
