@@ -2,7 +2,7 @@
 
 * WELL BIAS
 Xwell VIN VPOS T VHI well_select
-XCvhi VHI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=10 m=10  $ 10 pF reservoir for the S1 and S2 gate edges
+XCvhi VHI VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=19.85 MF=10 m=10  $ 10 pF reservoir for the S1 and S2 gate edges
 
 * SWITCH DRIVERS
 * S3 and S5 go through VIN-to-VIN copies of lvlshift_pos so that every switch gate sees the same driver delay.
@@ -15,7 +15,7 @@ Xls6 P3 G6 VIN VNEG VSS lvlshift_neg
 
 * SWITCHES AND FLYING CAPACITOR
 Xsw T B VIN VSS VPOS VNEG VHI G1P G1N G2 G3 G4 G5 G6 pump_switches
-XCf T B sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=80 m=80  $ 120 pF, top plate on T
+XCf T B sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=79 m=79  $ 120 pF, top plate on T
 
 * Bottom plate to substrate, metal3 area capacitance 12.37 aF/um2 times 60000 um2.
 Cbottom B VSS 0.74p

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l6 lab=IN}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
 T {input inverter} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 100 0 0 {name=MP1 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 100 0 0 {name=MP1 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l10 lab=IN}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l12 lab=VIN}
 T {pull-up, must beat MN1 at VNEG = -2.2 V} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MP2 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MP2 W=6 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l14 lab=INB}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l16 lab=VIN}
 T {pull-up, must beat MN2 at VNEG = -2.2 V} 940 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN1 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=MN1 W=0.5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=Y}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l19 lab=VNEG}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=VNEG}
 T {latch in isolated p-well, long and weak} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=MN2 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=MN2 W=0.5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=X}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l23 lab=VNEG}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l24 lab=VNEG}
 T {latch in isolated p-well, long and weak} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP3 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP3 W=12 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l26 lab=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l27 lab=VIN}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=VIN}
 T {driver, switch gate load} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN3 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,10 +76,6 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l30 lab=X}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l31 lab=VNEG}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l32 lab=VNEG}
 T {driver in isolated p-well} 940 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 500 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=60 perim=32 spiceprefix=X}
-C {devices/lab_pin.sym} 0 530 0 1 {name=l33 lab=VNEG}
-C {devices/lab_pin.sym} 0 470 0 1 {name=l34 lab=VIN}
-T {isolated p-well to deep n-well} 40 540 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 60 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -300 120 0 0 {name=p3 lab=VIN}

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l23 lab=VHI}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l24 lab=VHI}
 T {latch, weak} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP3 W=8 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP3 W=12 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l26 lab=Y}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l27 lab=VHI}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=VHI}
 T {OUTB driver, switch gate load} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN3 W=6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 620 130 0 1 {name=l9 lab=T}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l10 lab=G2}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l11 lab=VPOS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l12 lab=VHI}
-T {S2 boost} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=S3 W=30 L=0.5 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {S2 boost, small to limit the VPOS dip while B still floats} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=S3 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 320 330 0 1 {name=l21 lab=B}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=G5}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l23 lab=VIN}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l24 lab=VIN}
-T {S5 boost} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=S6 W=30 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {S5 boost, PMOS at VGS = -VIN} 340 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 300 0 0 {name=S6 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,11 +66,7 @@ C {devices/lab_pin.sym} 620 270 0 1 {name=l25 lab=B}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l26 lab=G6}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l27 lab=VNEG}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=VNEG}
-T {S6 invert} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 900 300 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=600 perim=100 spiceprefix=X}
-C {devices/lab_pin.sym} 900 330 0 1 {name=l29 lab=VNEG}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l30 lab=VIN}
-T {isolated p-well of S4 and S6 to deep n-well} 940 340 0 0 0.2 0.2 {}
+T {S6 invert, gate drive VIN - VNEG} 640 340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=T}
 C {devices/iopin.sym} -300 60 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -300 120 0 0 {name=p3 lab=VIN}
