@@ -10,3 +10,19 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - Doubling the input pair to 80 um cut the 1 mA phase margin from 59 to 43 deg through the extra drain capacitance on the mirror and first-stage output. It was reverted.
 - The first EN receiver (NMOS 10/0.5 against PMOS 0.5/20) tripped at 0.46 V at sf and 85 C, since its threshold followed the NMOS threshold alone. Resized to NMOS 1/2 against PMOS 1/16, it trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V.
 - With EN low, an ideal current-source load pulled VOUT to -0.57 V in a design deck. This is a bench artefact, and the off state is checked with a resistive load. The pump benches load the rails with sinks that fade out near ground for the same reason.
+
+## Clock generator
+
+- Internal nets named `clk` and `en` merged with the ports `CLK` and `EN`, because SPICE ignores case, and the receiver's output stage drove its own input pin through the bench's 1 kOhm. The phases still came out right, but the supply current was 101 uA instead of 22 uA. The internal nets are now `clock`, `clock_b`, `enable` and `enable_b`.
+- With the real pump core as load the gap was 3.38 ns at tt, against 4.3 ns with a stand-in load of 0.2 pF per shifter input, because the shifter inputs are lighter and the buffers faster than assumed. The delay-cell MIM grew from 4 x 4 um to 5 x 5 um, which gives 4.17 ns for about 1 uA more.
+- The first EN test dropped EN inside a P2 where a P3 was intended, since the sequence restarts at P2 after a reset. The drop was moved to 1.62 us, inside a P3.
+- The clockgen bench first fed VIN from a fixed 2.2 V source, which signoff refuses at a corner run because nothing in the deck follows {vdd}. VIN now comes from the LDO, so the supply corner and the LDO's mismatch reach the clock generator as they do in the product.
+
+## Pump core
+
+- The kit's p-well to deep n-well diode (`model__parasitic__diode_pw2dn`) injected a false current in circuit. It drained 358 uA from VNEG and pulled it to -3.2 V, although the junction sits reverse-biased by VIN - VNEG throughout. It was taken out, so the schematic lacks that junction's capacitance until the layout is extracted.
+- A `.meas` named `vpos` hid the node vector `v(vpos)` in a design deck, so later measures read 0. Measure names now differ from node names.
+- lvlshift_neg first took 2 ns, because the latch NMOS with 4.2 V of gate drive fought the 4 um pull-ups. The latch NMOS went to 0.5/1 um and the pull-ups to 6 um, which gives 0.8 to 1.2 ns.
+- Widening S2 to 200 um and S6 to 120 um, to hold T and B at their rails in the first cycles, left the start-up forward bias at 0.94 and 0.53 V while ripple rose to 102 mV and efficiency fell 3 points. It was reverted.
+- S2 closes about 0.6 ns before S5 (the order that protects the n-well at start-up), so at each P2 VPOS first charges about 2 pF on T and B through roughly 1.9 V. This adds 17 to 20 mV to the VPOS sawtooth.
+- The bottom-plate estimate of 1.8 pF in the plan does not match the kit's Magic tech file, which gives metal3 to substrate 12.37 aF/um2, so 0.74 pF under 60000 um2. The schematic carries 0.74 pF. At 1.8 pF the design deck gave 60.7% efficiency, 98.6 mV ripple and VNEG -1.964 V.
