@@ -1,0 +1,78 @@
+# agapump
+
+agapump is a dual-rail charge pump IP for a SKY130 CMOS image sensor. An LDO regulates a local 2.2 V rail (VIN) from the shared 3.0 to 3.6 V supply. One flying capacitor Cf is charged from VIN, stacked on VIN to feed VPOS (at least 3.9 V, pixel reset boost), charged again, and hung below ground to feed VNEG (at most -1.8 V, transfer-gate off level). The sequence charge, boost, charge, invert repeats every two clock periods, so one capacitor serves both rails. Each rail carries 50 uA into 200 pF.
+
+```
+ VDD 3.0-3.6 V                         VHI = max(VIN, VPOS, T)
+   |                                      |
+ +-v------+  VIN 2.2 V   +-------------+  |  +------------------------------+
+ |  ldo   |----+-------->|   clkgen    |--P1,P2,P3-->| pump_core             |--> VPOS --+-- Cpos 200 pF
+ | (VREF, |    |         | NOR loop,   |  |  | well_select, lvlshift_pos,   |            |
+ |  EN)   |  C_LDO       | delay chain,|  |  | lvlshift_neg, S1..S6,        |--> VNEG --+-- Cneg 200 pF
+ +--------+  400 pF      | toggle      |  |  | flying capacitor Cf 120 pF   |
+   ^  ^                  +-------------+  |  +------------------------------+
+  VREF EN ---------------------^  ^ CLK (1.8 V logic, 6 MHz)
+```
+
+The clock frequency and switch widths come from the sizing script (`python3 -m sizing.size`), which applies the complete-charging, ripple and loss equations of "Frequency and Switch Network Optimization for the Built-in Charge Pump of a TFT-LCD Driver IC" (sections 3 and 4), rewritten for one flying capacitor, to device figures that it simulates from the kit at each corner.
+
+## Ports
+
+| port | direction | range | notes |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | shared supply |
+| VSS | ground | 0 V | substrate |
+| VREF | input | 1.2 V | from the bandgap, no DC load |
+| EN | input | 0 / 1.62 to 1.98 V | high enables the LDO and the pump |
+| CLK | input | 0 / 1.62 to 1.98 V, 6 MHz, 50% duty | pump clock |
+| VPOS | output | at least 3.9 V at 50 uA | 200 pF on chip |
+| VNEG | output | at most -1.8 V at 50 uA | 200 pF on chip |
+| VLDO | output | 2.2 V | the pump's rail, brought out for test |
+
+## Results
+
+Every figure below is from the transistor schematic (no block is drawn yet), at the typical corner (3.3 V, 27 C), made by `signoff sim signoff/agapump.toml BENCH --corner tt` on the bench named.
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| VPOS at 50 uA | at least 3.9 V | 4.161 V | pump |
+| VNEG at 50 uA | at most -1.8 V | -1.989 V | pump |
+| efficiency from VIN | at least 55% | 62.4% | pump |
+| VPOS ripple | at most 100 mV | 93.8 mV | pump |
+| supply rejection at 50 kHz | at least 22 dB | 28.7 dB | pump |
+| VPOS at 100 uA (stretch) | at least 3.9 V | 3.976 V | pump |
+| start-up margin from ground | at least 0 mV | 190 mV | startup |
+| start-up time to 90% (stretch) | at most 30 us | 3.4 us | startup |
+| LDO phase margin at 10 uA / 1 mA | at least 45 deg | 72.3 / 58.9 deg | ldo_loop |
+| LDO output, 30 mismatch samples | 2.156 to 2.244 V | 2.195 to 2.209 V | ldo_dc |
+| smallest clock gap, mismatch samples | at least 2 ns | 4.17 ns | clockgen |
+
+The corners (ss_cold, ff_hot) and every other row are judged by `make test`, and the rows not met yet stand in `signoff/pending` with their reasons.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at each corner, holds every figure to the locked limits in `signoff/agapump.limits.toml`, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+It also needs ngspice 45, xschem with the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`requirements.txt`).
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | netlists the xschem cells and runs the whole circuit at typical: start-up from both rails at ground |
+| `make test` | the test command of CI: pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `python3 -m sizing.size` | prints the frequency, switch widths and predicted rails at typical and at the worst VNEG corner |
+
+`.ci/run` installs what CI uses, runs `make test` and prints `signoff/pending`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells (LDO core, divider, EN receiver, clock cells, level shifters, well selector, switches) |
+| `spice/` | upper levels: `ldo`, `clkgen`, `pump_core`, `pump`, `agapump` |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and the pump core's design deck |
+| `measure/` | gap, pump and start-up measurements that the benches call after each run |
+| `sizing/` | switch and MIM characterisation and the sizing equations |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the plan review |
