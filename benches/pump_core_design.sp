@@ -60,8 +60,10 @@ print ron_s1 ron_s4
 
 * JUNCTION FORWARD BIAS OVER THE RUN
 let fwd_nwell = v(xcore.T) - v(xcore.VHI)
+let fwd_vpos = v(VPOS) - v(xcore.VHI)
 let fwd_pwell = v(VNEG) - v(xcore.B)
 meas tran fwd_nwell_max max fwd_nwell from=0 to=20u
+meas tran fwd_vpos_max max fwd_vpos from=0 to=20u
 meas tran fwd_pwell_max max fwd_pwell from=0 to=20u
 
 * LARGEST TERMINAL VOLTAGE, T TO VSS, B TO VNEG AND VIN TO B

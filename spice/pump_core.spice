@@ -2,7 +2,9 @@
 
 * WELL BIAS
 Xwell VIN VPOS T VHI well_select
-XCvhi VHI VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=19.85 MF=10 m=10  $ 10 pF reservoir for the S1 and S2 gate edges
+* The reservoir returns to VIN so that VHI rises with VIN at power-up, before any selector PMOS conducts. The P2 link
+* in pump_switches recharges it from T, which carries VHI through the selector's dead zone above VIN.
+XCvhi VHI VIN sky130_fd_pr__cap_mim_m3_1 W=24.85 L=19.85 MF=50 m=50  $ 50 pF, metal3 plate on VIN
 
 * SWITCH DRIVERS
 * S3 and S5 go through VIN-to-VIN copies of lvlshift_pos so that every switch gate sees the same driver delay.

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l10 lab=G2}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l11 lab=VPOS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l12 lab=VHI}
 T {S2 boost, small to limit the VPOS dip while B still floats} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=S3 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=S3 W=20 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l13 lab=T}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l14 lab=G3}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l16 lab=VSS}
-T {S3 invert} 940 140 0 0 0.2 0.2 {}
+T {S3 invert, narrow to hold B near VNEG at start-up} 940 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=S4 W=56 L=0.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,6 +67,15 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l26 lab=G6}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l27 lab=VNEG}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=VNEG}
 T {S6 invert, gate drive VIN - VNEG} 640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 300 0 0 {name=SL W=48 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l29 lab=T}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l30 lab=G2}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l31 lab=VHI}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l32 lab=VHI}
+T {VHI link in P2, lifts VHI while T leads VPOS} 940 340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=T}
 C {devices/iopin.sym} -300 60 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} -300 120 0 0 {name=p3 lab=VIN}
