@@ -34,13 +34,13 @@ XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 .ic v(vpos)=4.2 v(vneg)=-2.0
 
 .save v(vin) v(p1) v(p2) v(p3) v(clk) i(Vsupply)
-.tran 0.05n 4u
+.tran 0.05n 2.8u
 
-* LAST 2 US, EN HIGH
+* LAST CYCLES, EN HIGH
 .meas tran p1_first when v(p1)=1.1 rise=1 td=2.1u
 .meas tran p1_second when v(p1)=1.1 rise=2 td=2.1u
 .meas tran period_ns param='(p1_second-p1_first)*1e9'
-.meas tran isupply avg i(Vsupply) from=2u to=4u
+.meas tran isupply avg i(Vsupply) from={2.8u - 4*period} to=2.8u
 .meas tran iclk_ua param='isupply*1e6'
 .meas tran clk_p1_delay trig v(clk) val={vdig/2} rise=1 td=2.1u targ v(p1) val=1.1 rise=1 td=2.1u
 .meas tran delay_p1_ns param='clk_p1_delay*1e9'

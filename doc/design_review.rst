@@ -17,8 +17,8 @@ Results are from the schematic (no layout exists yet). The run that made each fi
    * - R1
      - In the first boosts VPOS is still low, so T rises above VHI and the p+ drains of S1 and S2 forward-bias into their n-well, a vertical PNP to substrate.
      - high
-     - VHI is the largest of VIN, VPOS and T (well_select with a third input on T), and S2 closes before S5 inside P2.
-     - startup bench, junction_fwd_mv, project row junction_forward (at most 400 mV). First cut: 1046 mV (``signoff sim signoff/agapump.toml startup --corner tt``). Open, listed in signoff/pending.
+     - VHI is the largest of VIN, VPOS and T (well_select with a third input on T), and S2 closes before S5 inside P2. The selector alone left T 1.05 V above VHI in the first boosts, so a link PMOS on S2's gate ties VHI to T in every P2, and the 50 pF VHI reservoir returns to VIN so that VHI rises with VIN.
+     - startup bench junction_fwd_mv (T, VPOS or VIN above VHI, VNEG above B), project row junction_forward (at most 400 mV): 1046 mV in the first cut, 218 mV now (``signoff sim signoff/agapump.toml startup --corner tt``).
    * - R2
      - Each charge and boost phase draws about 17 pC from VIN within 83 ns, faster than the LDO loop, so C_LDO alone holds the droop.
      - medium
@@ -43,9 +43,9 @@ Results are from the schematic (no layout exists yet). The run that made each fi
      - EN is 1.62 to 1.98 V logic but must enable the LDO from VDD. A VDD inverter trips near VDD/2, so at VDD 3.6 V with EN at 1.62 V the pump never starts, and the locked corners never pair those two.
      - high
      - en_receiver is a ratioed VDD-domain inverter whose threshold lies between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V (design deck of the LDO).
-     - project row function_en_1v62: startup bench at ff_hot with vdig = 1.62 V.
+     - project row function_en_1v62: startup bench at ff_hot with vdig = 1.62 V, margin 157 mV in the corner run.
    * - C2
      - At a ground start, closing S2 before S5 lets Cf push B below ground, forward-biasing the isolated p-well junction before a passive selector can follow.
      - high
-     - To be decided with R1, R6 and R8 (soft-start segments or a precharge of VPOS during the first hold).
-     - startup bench junction_fwd_mv (the VNEG - B term), project row junction_forward. Open, listed in signoff/pending.
+     - S3 is halved to 20 um, so in the first inversions B sits below VNEG only by S3's saturation current times S6's resistance. The precharge of VPOS during a power-good hold is not needed for this bound and is not built, because the power-good comparator (R6) is not built yet.
+     - startup bench, the VNEG - B term of junction_fwd_mv: 0.22 V at tt and 0.26 V at ff_hot (design deck and startup bench), against 0.39 V before. Project row junction_forward.

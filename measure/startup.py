@@ -6,7 +6,7 @@ import numpy as np
 
 from .waveform import MeasureError, crossings, mean, read
 
-COLUMNS = ("en", "vpos", "vneg", "top", "vhi", "bottom")
+COLUMNS = ("en", "vin", "vpos", "vneg", "top", "vhi", "bottom")
 VPOS_MIN = 3.9
 VNEG_MAX = -1.8
 
@@ -21,8 +21,9 @@ def settled_after(time, values, final):
 
 
 def junction_forward_v(columns):
-    """Largest forward bias of an n-well junction (T or VPOS above VHI) or an isolated p-well junction (VNEG above B)."""
-    return max(np.max(columns["top"] - columns["vhi"]), np.max(columns["vpos"] - columns["vhi"]), np.max(columns["vneg"] - columns["bottom"]))
+    """Largest forward bias of an n-well junction (T, VPOS or VIN above VHI) or an isolated p-well junction (VNEG above B)."""
+    n_well = max(np.max(columns[node] - columns["vhi"]) for node in ("top", "vpos", "vin"))
+    return max(n_well, np.max(columns["vneg"] - columns["bottom"]))
 
 
 def figures(time, columns, tail):

@@ -194,7 +194,7 @@ def startup_case(tau_pos, tau_neg, enable=1e-6):
     on = np.clip(time - enable, 0, None)
     vpos = 4.2 * (1 - np.exp(-on / tau_pos))
     vneg = -2.0 * (1 - np.exp(-on / tau_neg))
-    columns = {"en": 1.8 * (time > enable), "vpos": vpos, "vneg": vneg,
+    columns = {"en": 1.8 * (time > enable), "vin": np.minimum(vpos, 2.2), "vpos": vpos, "vneg": vneg,
                "top": vpos - 0.1, "vhi": vpos + 0.05, "bottom": vneg + 0.05}
     return time, columns
 
@@ -213,12 +213,13 @@ def test_margin_takes_the_smaller_rail():
     assert startup.figures(time, columns, 1e-6)["margin_mv"] == pytest.approx(50.0, abs=1.0)
 
 
-@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("order", [0, 1, 2])
 def test_junction_forward_bias_takes_the_worst(order):
     time, columns = startup_case(2e-6, 2e-6)
-    biases = (0.3, 0.5) if order else (0.5, 0.3)
+    biases = [(0.3, 0.2, 0.5), (0.5, 0.3, 0.2), (0.2, 0.5, 0.3)][order]
     columns["top"][20000] = columns["vhi"][20000] + biases[0]
-    columns["bottom"][30000] = columns["vneg"][30000] - biases[1]
+    columns["vin"][25000] = columns["vhi"][25000] + biases[1]
+    columns["bottom"][30000] = columns["vneg"][30000] - biases[2]
     assert startup.figures(time, columns, 1e-6)["junction_fwd_mv"] == pytest.approx(500.0, abs=0.1)
 
 

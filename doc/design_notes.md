@@ -26,3 +26,10 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - Widening S2 to 200 um and S6 to 120 um, to hold T and B at their rails in the first cycles, left the start-up forward bias at 0.94 and 0.53 V while ripple rose to 102 mV and efficiency fell 3 points. It was reverted.
 - S2 closes about 0.6 ns before S5 (the order that protects the n-well at start-up), so at each P2 VPOS first charges about 2 pF on T and B through roughly 1.9 V. This adds 17 to 20 mV to the VPOS sawtooth.
 - The bottom-plate estimate of 1.8 pF in the plan does not match the kit's Magic tech file, which gives metal3 to substrate 12.37 aF/um2, so 0.74 pF under 60000 um2. The schematic carries 0.74 pF. At 1.8 pF the design deck gave 60.7% efficiency, 98.6 mV ripple and VNEG -1.964 V.
+- In the first boosts T led VHI by 1.05 V and VPOS led it by 0.83 V at tt (startup bench junction_fwd_mv 1046 mV). The cross-coupled selector only follows a node that leads by about |Vtp| = 0.9 V, and in those boosts T sits above VPOS by S2's share of the S2/S5 divider. A link PMOS from T to VHI, on S2's gate, now ties the well to T in every P2.
+- A 4 um link left T 0.51 V above VHI once VPOS passed VIN, because it charged the 10 pF reservoir too slowly. 32 um gave 0.33 V and 64 um 0.25 V. The link is 48 um with a 50 pF reservoir.
+- With only 10 pF on VHI, a 64 um link drained VHI into T at each P2 start (S2 closes 0.55 ns before S5), and VPOS led VHI by 0.24 V in steady state. With 50 pF this falls to 0.04 V.
+- With the 50 pF reservoir returned to VSS, the startup bench read 935 mV at 1.6 us, because VHI lagged the VIN ramp until the selector's VIN PMOS could conduct. The reservoir now returns to VIN, so VHI rises with VIN at power-up (218 mV at tt).
+- In the first inversions VNEG - B reached 0.39 V at tt, set by S3's saturation current times S6's resistance. S3 went from 40 to 20 um (0.22 V at tt, 0.26 V at ff_hot) for 5 mV of VNEG. A 48 um S6 gained only 13 mV on B for 0.3 points of efficiency and was not kept.
+- VPOS ripple was 93.8 mV at tt and 105 mV at ff_hot in the pump bench. Besides the P2-start dip (16.6 mV), the S1 and S2 gate edges drew on VPOS between transfers, so the sawtooth fell as if loaded by 54.6 uA. With the 50 pF reservoir recharged through the link the dip is 9.3 mV and the slope matches 50 uA, and the pump bench gives 74.9 mV at tt and 84.8 mV at ff_hot. Along the way 10 pF with a 32 um link gave 88 mV and 30 pF gave 80.5 mV in the design deck. Letting S5 lead S2 was rejected without simulation, since T would rise about 3 V/ns before the link closes at start-up.
+- The startup measurement first left out the S1 PMOS source junction (VIN above VHI). A ramp deck showed 0.90 V there before the link and reservoir change and 0.12 to 0.19 V after, and junction_fwd_mv now includes it.
