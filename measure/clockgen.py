@@ -1,10 +1,6 @@
-import argparse
-import os
-import sys
-
 import numpy as np
 
-from .waveform import MeasureError, crossings, read
+from .waveform import MeasureError, command, crossings, read
 
 PHASES = ("p1", "p2", "p3")
 
@@ -44,15 +40,10 @@ def measure(path, after):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--file", default="clockgen.txt")
-    parser.add_argument("--after", type=float, default=0.5e-6, help="seconds; edges before this are start-up")
-    options = parser.parse_args()
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.file)
-    try:
-        print(f"gap_min_ns = {measure(path, options.after) * 1e9:.4f}")
-    except MeasureError as error:
-        sys.exit(f"clockgen: {error}")
+    def options(parser):
+        parser.add_argument("--after", type=float, default=0.5e-6, help="seconds; edges before this are start-up")
+
+    command("clockgen", "clockgen.txt", options, lambda path, chosen: {"gap_min_ns": measure(path, chosen.after) * 1e9})
 
 
 if __name__ == "__main__":

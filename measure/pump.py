@@ -1,11 +1,7 @@
-import argparse
-import os
-import sys
-
 import numpy as np
 
 from .spectrum import rejection_db
-from .waveform import MeasureError, mean, read, window
+from .waveform import MeasureError, command, mean, read, window
 
 COLUMNS = ("vdd", "vin", "iin", "vpos", "ipos", "vneg", "ineg")
 
@@ -38,20 +34,16 @@ def figures(time, columns, settle, frequency, periods):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--file", default="pump.txt")
-    parser.add_argument("--settle", type=float, default=10e-6, help="seconds before the measured window")
-    parser.add_argument("--frequency", type=float, default=50e3, help="supply ripple, Hz")
-    parser.add_argument("--periods", type=int, default=2, help="whole ripple periods in the Fourier window")
-    options = parser.parse_args()
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.file)
-    try:
+    def options(parser):
+        parser.add_argument("--settle", type=float, default=10e-6, help="seconds before the measured window")
+        parser.add_argument("--frequency", type=float, default=50e3, help="supply ripple, Hz")
+        parser.add_argument("--periods", type=int, default=2, help="whole ripple periods in the Fourier window")
+
+    def measure(path, chosen):
         time, columns = read(path, COLUMNS)
-        found = figures(time, columns, options.settle, options.frequency, options.periods)
-    except MeasureError as error:
-        sys.exit(f"pump: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        return figures(time, columns, chosen.settle, chosen.frequency, chosen.periods)
+
+    command("pump", "pump.txt", options, measure)
 
 
 if __name__ == "__main__":

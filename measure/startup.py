@@ -1,10 +1,6 @@
-import argparse
-import os
-import sys
-
 import numpy as np
 
-from .waveform import MeasureError, crossings, mean, read
+from .waveform import MeasureError, command, crossings, mean, read
 
 COLUMNS = ("en", "vin", "vpos", "vneg", "top", "vhi", "bottom")
 VPOS_MIN = 3.9
@@ -42,18 +38,14 @@ def figures(time, columns, tail):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--file", default="startup.txt")
-    parser.add_argument("--tail", type=float, default=1e-6, help="seconds averaged at the end for the final values")
-    options = parser.parse_args()
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.file)
-    try:
+    def options(parser):
+        parser.add_argument("--tail", type=float, default=1e-6, help="seconds averaged at the end for the final values")
+
+    def measure(path, chosen):
         time, columns = read(path, COLUMNS)
-        found = figures(time, columns, options.tail)
-    except MeasureError as error:
-        sys.exit(f"startup: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        return figures(time, columns, chosen.tail)
+
+    command("startup", "startup.txt", options, measure)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,7 @@
+import argparse
+import os
+import sys
+
 import numpy as np
 
 
@@ -58,3 +62,19 @@ def crossings(time, values, level, rising):
     offset = values - level
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def command(name, file, add_options, measure):
+    """Command line of a bench's post step: reads FILE in the run folder ($SIGNOFF_DIR) and prints 'name = value'
+    lines, or exits non-zero with the reason."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{name}")
+    parser.add_argument("--file", default=file)
+    add_options(parser)
+    options = parser.parse_args()
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.file)
+    try:
+        found = measure(path, options)
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
