@@ -31,23 +31,27 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-Every figure below is from the transistor schematic (no block is drawn yet), at the typical corner (3.3 V, 27 C), made by `signoff sim signoff/agapump.toml BENCH --corner tt` on the bench named.
+Every figure below is from the transistor schematic (no block is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 5980e49 (`signoff run signoff/agapump.toml`, figures in `build/signoff/agapump/spec/values.csv`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
 
-| row | limit | figure | bench |
-|---|---|---|---|
-| VPOS at 50 uA | at least 3.9 V | 4.161 V | pump |
-| VNEG at 50 uA | at most -1.8 V | -1.989 V | pump |
-| efficiency from VIN | at least 55% | 62.4% | pump |
-| VPOS ripple | at most 100 mV | 93.8 mV | pump |
-| supply rejection at 50 kHz | at least 22 dB | 28.7 dB | pump |
-| VPOS at 100 uA (stretch) | at least 3.9 V | 3.976 V | pump |
-| start-up margin from ground | at least 0 mV | 190 mV | startup |
-| start-up time to 90% (stretch) | at most 30 us | 3.4 us | startup |
-| LDO phase margin at 10 uA / 1 mA | at least 45 deg | 72.3 / 58.9 deg | ldo_loop |
-| LDO output, 30 mismatch samples | 2.156 to 2.244 V | 2.195 to 2.209 V | ldo_dc |
-| smallest clock gap, mismatch samples | at least 2 ns | 4.17 ns | clockgen |
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| VPOS at 50 uA | at least 3.9 V | 4.171 V | 4.191 V | 4.146 V | pump |
+| VNEG at 50 uA | at most -1.8 V | -1.984 V | -2.006 V | -1.957 V | pump |
+| efficiency from VIN | at least 55% | 61.8% | 62.7% | 60.6% | pump |
+| VPOS ripple | at most 100 mV | 74.9 mV | 66.9 mV | 84.8 mV | pump |
+| supply rejection at 50 kHz | at least 22 dB | 28.9 dB | 27.5 dB | 30.1 dB | pump |
+| VPOS at 100 uA (stretch) | at least 3.9 V | 3.992 V | 4.026 V | 3.949 V | pump |
+| start-up margin from ground | at least 0 mV | 184 mV | 206 mV | 157 mV | startup |
+| start-up time to 90% (stretch) | at most 30 us | 3.4 us | 4.1 us | 2.9 us | startup |
+| start-up junction forward bias | at most 400 mV | 218 mV | 187 mV | 264 mV | startup |
+| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | | 157 mV | startup |
+| LDO phase margin at 10 uA | at least 45 deg | 72.3 deg | 72.6 deg | 72.3 deg | ldo_loop |
+| LDO phase margin at 1 mA | at least 45 deg | 58.9 deg | 55.1 deg | 64.5 deg | ldo_loop |
+| LDO output, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc |
+| smallest clock gap, 20 samples | at least 2 ns | 4.06 ns | 4.74 ns | 3.54 ns | clockgen |
+| supply current, outputs unloaded | at most 400 uA | 292 uA | | | idle |
 
-The corners (ss_cold, ff_hot) and every other row are judged by `make test`, and the rows not met yet stand in `signoff/pending` with their reasons.
+The model agreement row has no figure yet, because the real-number model is not built. It stands in `signoff/pending` with every part not built yet.
 
 ## Tools
 
