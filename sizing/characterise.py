@@ -35,7 +35,6 @@ class Corner:
 class Devices:
     resistance_width: dict  # Ohm um at the operating point
     gate_energy: dict  # J per um per toggle pair (on then off), at the gate's own swing
-    gate_charge: dict  # C per um for one on edge
     mim_density: float  # F per um2, with its perimeter share at MIM_SIDE
 
 
@@ -67,7 +66,7 @@ def deck(corner):
         "vmim top 0 pwl(0 0 10n 0 11n 1)",
         ".tran 10p 30n",
     ]
-    for name, (kind, drain, *_, off, on) in OPERATING_POINTS.items():
+    for name in OPERATING_POINTS:
         lines += [
             f".meas tran id_{name} find i(vd_{name}) at=29n",
             f".meas tran q_{name} integ i(vg_{name}) from=9n to=29n",
@@ -95,16 +94,15 @@ def parse(text, corner):
 
     swings = {"n": {"0": 0, "vin": corner.vin, "vhi": 2 * corner.vin, "vneg": -corner.vin + 0.2},
               "p": {"0": 0, "vin": corner.vin, "vhi": 2 * corner.vin}}
-    resistance, energy, charge = {}, {}, {}
+    resistance, energy = {}, {}
     for name, (kind, drain, source, bulk, off, on) in OPERATING_POINTS.items():
         current = abs(found[f"id_{name}"])
         if current <= 0:
             raise RuntimeError(f"{name} conducts nothing at its operating point")
         resistance[name] = DROP / current * PROBE_WIDTH
         swing = abs(swings[kind][on] - swings[kind][off])
-        charge[name] = abs(found[f"q_{name}"]) / PROBE_WIDTH
-        energy[name] = charge[name] * swing
+        energy[name] = abs(found[f"q_{name}"]) / PROBE_WIDTH * swing
     density = abs(found["q_mim"]) / MIM_SIDE ** 2
     if density <= 0:
         raise RuntimeError("the MIM probe took no charge")
-    return Devices(resistance, energy, charge, density)
+    return Devices(resistance, energy, density)

@@ -43,9 +43,9 @@ def vneg(vin, load, f, cf, c_out, vin_droop=0.0, sharing=0.0, charged=1.0):
     return -(held - transfer_drop(load, f, cf) - ripple(load, f, c_out) / 2)
 
 
-def vin_droop(load, c_ldo):
+def vin_droop(load, f, c_ldo):
     """Each charge or boost phase draws 2 T I from VIN within T/2, faster than the LDO loop, so C_LDO alone holds it."""
-    return lambda f: 2 * load / (f * c_ldo)
+    return 2 * load / (f * c_ldo)
 
 
 # SWITCH LOSSES

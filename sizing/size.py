@@ -1,5 +1,4 @@
 import argparse
-import math
 
 from . import characterise, equations
 
@@ -50,7 +49,7 @@ def solve(devices, corner, cf_nominal, cap_scale):
         frequency = floor
         width = charge_path * 2 * equations.CHARGING_TAUS * cf * frequency
 
-    droop = equations.vin_droop(LOAD, C_LDO * cap_scale)(frequency)
+    droop = equations.vin_droop(LOAD, frequency, C_LDO * cap_scale)
     charged = equations.charged_fraction(frequency, charge_path / width, cf)
     return {
         "corner": corner,

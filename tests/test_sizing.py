@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from sizing import characterise, equations, size
@@ -24,7 +22,7 @@ def test_ripple_budget_and_its_frequency_floor():
 
 
 def test_typical_vpos_budget():
-    droop = equations.vin_droop(50e-6, 400e-12)(6e6)
+    droop = equations.vin_droop(50e-6, 6e6, 400e-12)
     assert droop == pytest.approx(41.7e-3, rel=2e-3)
     # 4.4 V less 0.14 V transfer, 0.03 V half ripple and 0.04 V droop
     assert equations.vpos(2.2, 50e-6, 6e6, 120e-12, 200e-12, droop) == pytest.approx(4.19, abs=5e-3)
