@@ -19,18 +19,4 @@ Xls6 P3 G6 VIN VNEG VSS lvlshift_neg
 Xsw T B VIN VSS VPOS VNEG VHI G1P G1N G2 G3 G4 G5 G6 pump_switches
 XCf T B sky130_fd_pr__cap_mim_m3_1 W=30 L=25 MF=79 m=79  $ 120 pF, top plate on T
 
-* Bottom plate to substrate, metal3 area capacitance 12.37 aF/um2 times 60000 um2.
-Cbottom B VSS 0.74p
-
-* WIRE LOAD ESTIMATES
-Cwire_t T VSS 0.5p
-Cwire_b B VSS 0.3p
-Cwire_g1p G1P VSS 20f
-Cwire_g1n G1N VSS 20f
-Cwire_g2 G2 VSS 20f
-Cwire_g3 G3 VSS 20f
-Cwire_g4 G4 VSS 20f
-Cwire_g5 G5 VSS 20f
-Cwire_g6 G6 VSS 20f
-
 .ends pump_core
