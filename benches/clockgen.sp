@@ -4,6 +4,7 @@ clkgen at 6 MHz driving the pump core, EN dropped inside P2 and inside P3
 .include ../spice/pump_core.spice
 
 .param frequency=6e6 period={1/frequency}
+.param vneg_start=-2.0
 
 * SUPPLIES
 * VIN comes from the LDO, held enabled, so the supply corner and the LDO's mismatch reach the clock generator.
@@ -31,9 +32,11 @@ Xclk vin 0 clk en p1 p2 p3 clkgen
 Xcore vin_core 0 vpos vneg p1 p2 p3 pump_core
 XCpos vpos 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
-.ic v(vpos)=4.2 v(vneg)=-2.0
+* VNEG starts at its final value or at 0 V, where lvlshift_neg is a plain 0/VIN inverter and fastest.
+.ic v(vpos)=4.2 v(vneg)={vneg_start}
 
-.save v(vin) v(p1) v(p2) v(p3) v(clk) i(Vsupply)
+.save v(vin) v(p1) v(p2) v(p3) v(clk) i(Vsupply) v(vin_core) v(vneg) v(xcore.vhi)
++ v(xcore.g1p) v(xcore.g1n) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
 .tran 0.05n 2.8u
 
 * LAST CYCLES, EN HIGH
@@ -55,6 +58,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata clockgen.txt v(vin) v(p1) v(p2) v(p3)
+wrdata switch_gates.txt v(vin_core) v(xcore.vhi) v(vneg) v(xcore.g1p) v(xcore.g1n) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
 quit
 .endc
 

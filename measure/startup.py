@@ -17,9 +17,13 @@ def settled_after(time, values, final):
 
 
 def junction_forward_v(columns):
-    """Largest forward bias of an n-well junction (T, VPOS or VIN above VHI) or an isolated p-well junction (VNEG above B)."""
+    """Largest forward bias of a well or substrate junction: T, VPOS or VIN above VHI and B above VIN (p+ in an
+    n-well), VNEG above B (n+ in the isolated p-well), and T below VSS (n+ of S1N and S3 in the substrate)."""
     n_well = max(np.max(columns[node] - columns["vhi"]) for node in ("top", "vpos", "vin"))
-    return max(n_well, np.max(columns["vneg"] - columns["bottom"]))
+    s5_well = np.max(columns["bottom"] - columns["vin"])
+    p_well = np.max(columns["vneg"] - columns["bottom"])
+    substrate = np.max(-columns["top"])
+    return max(n_well, s5_well, p_well, substrate)
 
 
 def figures(time, columns, tail):

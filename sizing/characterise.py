@@ -5,6 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 PROBE_WIDTH = 10.0  # um, one finger
 LENGTH = 0.5  # um, the g5v0d10v5 minimum
 MIM_SIDE = 30.0  # um
@@ -36,6 +37,8 @@ class Devices:
     resistance_width: dict  # Ohm um at the operating point
     gate_energy: dict  # J per um per toggle pair (on then off), at the gate's own swing
     mim_density: float  # F per um2, with its perimeter share at MIM_SIDE
+    gate_charge: dict  # C per um for one edge at the gate's own swing
+    shifter_charge: dict  # C drawn from VHI (pos) or VNEG (neg) by one unloaded shifter over one input pulse
 
 
 def deck(corner):
@@ -64,7 +67,21 @@ def deck(corner):
     lines += [
         f"xmim top 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE} l={MIM_SIDE}",
         "vmim top 0 pwl(0 0 10n 0 11n 1)",
+    ]
+
+    # SHIFTERS, ONE INPUT PULSE
+    lines += [
+        f".include {ROOT}/build/xschem/lvlshift_pos.spice",
+        f".include {ROOT}/build/xschem/lvlshift_neg.spice",
+        "vsh_vin sh_vin 0 {vin}",
+        "vsh_vhi sh_vhi 0 {vhi}",
+        "vsh_vneg sh_vneg 0 {vneg}",
+        "vsh_in sh_in 0 pwl(0 0 10n 0 11n {vin} 19n {vin} 20n 0)",
+        "xsh_pos sh_in sh_pos sh_posb sh_vin sh_vhi 0 lvlshift_pos",
+        "xsh_neg sh_in sh_neg sh_vin sh_vneg 0 lvlshift_neg",
         ".tran 10p 30n",
+        ".meas tran q_shift_pos integ i(vsh_vhi) from=9n to=29n",
+        ".meas tran q_shift_neg integ i(vsh_vneg) from=9n to=29n",
     ]
     for name in OPERATING_POINTS:
         lines += [
@@ -88,21 +105,25 @@ def run(corner, folder=None):
 
 def parse(text, corner):
     found = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text)}
-    wanted = [f"{kind}_{name}" for name in OPERATING_POINTS for kind in ("id", "q")] + ["q_mim"]
+    wanted = [f"{kind}_{name}" for name in OPERATING_POINTS for kind in ("id", "q")] + ["q_mim", "q_shift_pos", "q_shift_neg"]
     if missing := [name for name in wanted if name not in found]:
         raise RuntimeError(f"characterisation printed no {', '.join(missing)}")
 
     swings = {"n": {"0": 0, "vin": corner.vin, "vhi": 2 * corner.vin, "vneg": -corner.vin + 0.2},
               "p": {"0": 0, "vin": corner.vin, "vhi": 2 * corner.vin}}
-    resistance, energy = {}, {}
+    resistance, energy, charge = {}, {}, {}
     for name, (kind, drain, source, bulk, off, on) in OPERATING_POINTS.items():
         current = abs(found[f"id_{name}"])
         if current <= 0:
             raise RuntimeError(f"{name} conducts nothing at its operating point")
         resistance[name] = DROP / current * PROBE_WIDTH
         swing = abs(swings[kind][on] - swings[kind][off])
-        energy[name] = abs(found[f"q_{name}"]) / PROBE_WIDTH * swing
+        charge[name] = abs(found[f"q_{name}"]) / PROBE_WIDTH
+        energy[name] = charge[name] * swing
     density = abs(found["q_mim"]) / MIM_SIDE ** 2
     if density <= 0:
         raise RuntimeError("the MIM probe took no charge")
-    return Devices(resistance, energy, density)
+    shifters = {side: abs(found[f"q_shift_{side}"]) for side in ("pos", "neg")}
+    if min(shifters.values()) <= 0:
+        raise RuntimeError("a shifter drew no charge from its rail")
+    return Devices(resistance, energy, density, charge, shifters)

@@ -21,8 +21,13 @@ def ripple(load, f, c_out):
     return RIPPLE_CYCLES * load / (f * c_out)
 
 
-def ripple_bound_frequency(load, c_out, ripple_max):
-    return RIPPLE_CYCLES * load / (ripple_max * c_out)
+def ripple_bound_frequency(load, c_out, ripple_max, gate_charge=0.0):
+    """Lowest f for the ripple bound. Gate charge Qg taken every two periods adds 0.75 Qg / C_out to the ripple
+    whatever f is, so it comes off the bound first."""
+    margin = ripple_max - RIPPLE_CYCLES * gate_charge / (2 * c_out)
+    if margin <= 0:
+        raise ValueError(f"gate charge alone gives {1e3 * (ripple_max - margin):.1f} mV of ripple")
+    return RIPPLE_CYCLES * load / (margin * c_out)
 
 
 def transfer_drop(load, f, cf):
@@ -41,6 +46,11 @@ def vneg(vin, load, f, cf, c_out, vin_droop=0.0, sharing=0.0, charged=1.0):
     and the charge shared with the bottom plate's parasitic (a fraction of VIN)."""
     held = charged * (vin - vin_droop / 2) * (1 - sharing)
     return -(held - transfer_drop(load, f, cf) - ripple(load, f, c_out) / 2)
+
+
+def rail_load(load, gate_charge, f):
+    """Output current plus the gate and shifter charge that the rail gives up every two periods, I + Qg / 2T."""
+    return load + gate_charge * f / 2
 
 
 def vin_droop(load, f, c_ldo):

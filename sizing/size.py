@@ -6,6 +6,12 @@ from . import characterise, equations
 # against Cf in series with Cpos, and S6 has 4.2 V of gate drive, so it can be narrower.
 WIDTH_RATIOS = {"s1n": 1.0, "s1p": 1.0, "s2": 1.0, "s3": 0.5, "s4": 1.0, "s5": 1.0, "s6": 0.5}
 
+# DRAWN CORE
+DRAWN_WIDTHS = {"s1n": 60.0, "s1p": 40.0, "s2": 40.0, "s3": 20.0, "s4": 56.0, "s5": 60.0, "s6": 40.0, "link": 48.0}
+DRAWN_FREQUENCY = 6e6
+DRAWN_CF_UNITS = 79
+DRAWN_CF_AREA = 30.0 * 25.0  # um2 per unit
+
 LOAD = 50e-6
 C_OUT = 200e-12
 C_LDO = 400e-12
@@ -32,38 +38,121 @@ def gate_energy_width(devices, ratios=WIDTH_RATIOS):
     return {"s1": energy.pop("s1n") + energy.pop("s1p"), **energy}
 
 
-def solve(devices, corner, cf_nominal, cap_scale):
-    cf = cf_nominal * cap_scale
+def gate_charges(devices, widths):
+    """Charge that the switch gates and their shifters take every two periods from VPOS, through VHI, and from VNEG.
+    VHI pulls G1N up at each P1 start and G1P at each P1 end, twice in two periods, and G2 with the link once;
+    VNEG pulls G4 down at each P1 end and G6 once. Each shifter takes its own charge once per input pulse."""
+    gate, shifter = devices.gate_charge, devices.shifter_charge
+    vpos = (2 * (gate["s1n"] * widths["s1n"] + gate["s1p"] * widths["s1p"] + shifter["pos"])
+            + gate["s2"] * (widths["s2"] + widths["link"]) + shifter["pos"])
+    vneg = 2 * (gate["s4"] * widths["s4"] + shifter["neg"]) + gate["s6"] * widths["s6"] + shifter["neg"]
+    return {"vpos": vpos, "vneg": vneg}
+
+
+def budgets(devices, corner, widths, frequency, cf, cap_scale):
+    """VPOS, VNEG and ripple with each rail loaded by 50 uA plus its gate charge."""
     c_out = C_OUT * cap_scale
+    resistance = devices.resistance_width
+    s1 = 1 / (widths["s1n"] / resistance["s1n"] + widths["s1p"] / resistance["s1p"])
+    charge_path = s1 + resistance["s4"] / widths["s4"]
+    charged = equations.charged_fraction(frequency, charge_path, cf)
+
+    charges = gate_charges(devices, widths)
+    load_pos = equations.rail_load(LOAD, charges["vpos"], frequency)
+    load_neg = equations.rail_load(LOAD, charges["vneg"], frequency)
+    droop_pos = equations.vin_droop(load_pos, frequency, C_LDO * cap_scale)
+    droop_neg = equations.vin_droop(load_neg, frequency, C_LDO * cap_scale)
+    return {
+        "ron_charge_ohm": charge_path / 2,
+        "gate_charge_pc": {rail: 1e12 * value for rail, value in charges.items()},
+        "load_ua": {"vpos": 1e6 * load_pos, "vneg": 1e6 * load_neg},
+        "ripple_mv": 1e3 * equations.ripple(load_pos, frequency, c_out),
+        "vin_droop_mv": 1e3 * droop_pos,
+        "vpos": equations.vpos(corner.vin, load_pos, frequency, cf, c_out, droop_pos, charged),
+        "vneg": equations.vneg(corner.vin, load_neg, frequency, cf, c_out, droop_neg, SHARING, charged),
+    }
+
+
+def solve(devices, corner, cf_nominal, cap_scale, gate_ripple=True):
+    """Frequency and widths. With gate_ripple false the gate charge still loads VPOS and VNEG but takes no share of
+    the ripple bound, as when the VHI reservoir carries the gate edges between boosts."""
+    cf = cf_nominal * cap_scale
     resistance = path_resistance_width(devices)
     charge_path = resistance["s1"] + resistance["s4"]
 
     e_constant = equations.conduction_constant(LOAD, resistance)
     gamma = equations.gate_constant(gate_energy_width(devices), charge_path, cf)
-    width = equations.optimum_width(e_constant, gamma)
-    frequency = equations.complete_charging_frequency(charge_path / width, cf)
+    optimum = equations.optimum_width(e_constant, gamma)
 
-    floor = equations.ripple_bound_frequency(LOAD, C_OUT * 0.889, RIPPLE_MAX)
-    bound = frequency < floor
-    if bound:
-        frequency = floor
-        width = charge_path * 2 * equations.CHARGING_TAUS * cf * frequency
+    # Gate charge follows the widths and takes part of the ripple bound, so the bound is found by iteration.
+    charges = {"vpos": 0.0}
+    for _ in range(20):
+        frequency = equations.complete_charging_frequency(charge_path / optimum, cf)
+        floor = equations.ripple_bound_frequency(LOAD, C_OUT * 0.889, RIPPLE_MAX, charges["vpos"] * gate_ripple)
+        bound = frequency < floor
+        if bound:
+            frequency = floor
+        width = max(optimum, charge_path * 2 * equations.CHARGING_TAUS * cf * frequency)
+        widths = {name: ratio * width for name, ratio in WIDTH_RATIOS.items()} | {"link": DRAWN_WIDTHS["link"]}
+        previous, charges = charges["vpos"], gate_charges(devices, widths)
+        if abs(charges["vpos"] - previous) < 1e-15:
+            break
 
-    droop = equations.vin_droop(LOAD, frequency, C_LDO * cap_scale)
-    charged = equations.charged_fraction(frequency, charge_path / width, cf)
     return {
         "corner": corner,
         "cf_pf": cf * 1e12,
         "frequency_mhz": frequency / 1e6,
         "ripple_bound": bound,
         "s4_width_um": width,
-        "widths_um": {name: ratio * width for name, ratio in WIDTH_RATIOS.items()},
-        "ron_charge_ohm": charge_path / width / 2,
+        "widths_um": widths,
         "switch_loss_uw": 1e6 * equations.switch_loss(width, e_constant, gamma),
-        "ripple_mv": 1e3 * equations.ripple(LOAD, frequency, c_out),
-        "vin_droop_mv": 1e3 * droop,
-        "vpos": equations.vpos(corner.vin, LOAD, frequency, cf, c_out, droop, charged),
-        "vneg": equations.vneg(corner.vin, LOAD, frequency, cf, c_out, droop, SHARING, charged),
+        **budgets(devices, corner, widths, frequency, cf, cap_scale),
+    }
+
+
+def drawn(devices, corner, cap_scale):
+    cf = DRAWN_CF_UNITS * DRAWN_CF_AREA * devices.mim_density
+    found = budgets(devices, corner, DRAWN_WIDTHS, DRAWN_FREQUENCY, cf, cap_scale=cap_scale)
+    return {"cf_pf": cf * 1e12, **found}
+
+
+def summary(found):
+    charge, load = found["gate_charge_pc"], found["load_ua"]
+    return (f"Ron {found['ron_charge_ohm']:.1f} Ohm, Cf {found['cf_pf']:.1f} pF, VPOS {found['vpos']:.3f} V, "
+            f"VNEG {found['vneg']:.3f} V, ripple {found['ripple_mv']:.1f} mV, droop {found['vin_droop_mv']:.1f} mV, "
+            f"gate charge {charge['vpos']:.2f} pC on VPOS and {charge['vneg']:.2f} pC on VNEG per 2T, "
+            f"rail loads {load['vpos']:.1f} and {load['vneg']:.1f} uA")
+
+
+def path_ohm(devices, widths, first, second):
+    return devices.resistance_width[first] / widths[first] + devices.resistance_width[second] / widths[second]
+
+
+def departures(devices, sized, reservoir):
+    """Each place where the drawn core leaves the worst-corner sizing, with its reason and the figures behind it."""
+    bare = reservoir["widths_um"]
+    drawn_s1 = 1 / sum(DRAWN_WIDTHS[name] / devices.resistance_width[name] for name in ("s1n", "s1p"))
+    sized_s1 = 1 / sum(DRAWN_WIDTHS["s4"] / devices.resistance_width[name] for name in ("s1n", "s1p"))
+    sized_invert = path_ohm(devices, {"s3": DRAWN_WIDTHS["s4"] / 2, "s6": DRAWN_WIDTHS["s4"] / 2}, "s3", "s6")
+    sized_boost = path_ohm(devices, {"s2": DRAWN_WIDTHS["s4"], "s5": DRAWN_WIDTHS["s4"]}, "s2", "s5")
+    return {
+        "f": (f"{DRAWN_FREQUENCY / 1e6:g} MHz against {sized['frequency_mhz']:.2f} MHz. The 50 pF VHI reservoir carries "
+              f"the gate edges between boosts and is refilled from T through the link in P2, so they do not discharge "
+              f"Cpos. Without their share of the ripple bound f is {reservoir['frequency_mhz']:.2f} MHz, "
+              f"rounded up"),
+        "s4": (f"{DRAWN_WIDTHS['s4']:g} um against {sized['s4_width_um']:.1f} um. It follows f, "
+               f"{reservoir['s4_width_um']:.1f} um without the gate share of the ripple bound, rounded up"),
+        "s1n": (f"S1 is drawn as a {DRAWN_WIDTHS['s1n']:g} um NMOS and a {DRAWN_WIDTHS['s1p']:g} um PMOS, "
+                f"{drawn_s1:.1f} Ohm against {sized_s1:.1f} Ohm for the sized pair at the drawn S4 width. The NMOS "
+                f"carries the charge path once VHI is up, and the PMOS carries start-up while VHI equals VIN"),
+        "s2": (f"{DRAWN_WIDTHS['s2']:g} um against {bare['s2']:.1f} um, small to limit the VPOS dip at each P2 start "
+               f"while B still floats. S5 at {DRAWN_WIDTHS['s5']:g} um holds the boost path at "
+               f"{path_ohm(devices, DRAWN_WIDTHS, 's2', 's5'):.0f} Ohm against {sized_boost:.0f} Ohm sized"),
+        "s3": (f"{DRAWN_WIDTHS['s3']:g} um against {bare['s3']:.1f} um, narrow so that S3's saturation current "
+               f"through S6 holds B near VNEG in the first inversions. S6 at {DRAWN_WIDTHS['s6']:g} um holds the "
+               f"invert path at {path_ohm(devices, DRAWN_WIDTHS, 's3', 's6'):.0f} Ohm against {sized_invert:.0f} Ohm sized"),
+        "link": (f"{DRAWN_WIDTHS['link']:g} um, outside the loss equations. It is set by the start-up forward bias "
+                 f"of T over VHI and its gate charge is counted on VPOS"),
     }
 
 
@@ -76,10 +165,15 @@ def main():
         scale = devices.mim_density / characterise.run(characterise.Corner(corner.process, "nom", corner.temp)).mim_density
         found = solve(devices, corner, options.cf, scale)
         print(f"{name}: f {found['frequency_mhz']:.2f} MHz{' (ripple bound)' if found['ripple_bound'] else ''}, "
-              f"W(S4) {found['s4_width_um']:.1f} um, Ron {found['ron_charge_ohm']:.1f} Ohm, Cf {found['cf_pf']:.1f} pF, "
-              f"VPOS {found['vpos']:.3f} V, VNEG {found['vneg']:.3f} V, ripple {found['ripple_mv']:.1f} mV, "
-              f"droop {found['vin_droop_mv']:.1f} mV, switch loss {found['switch_loss_uw']:.1f} uW")
+              f"W(S4) {found['s4_width_um']:.1f} um, switch loss {found['switch_loss_uw']:.1f} uW, {summary(found)}")
         print("  widths: " + ", ".join(f"{key} {value:.1f} um" for key, value in found["widths_um"].items()))
+        print(f"  drawn core at {DRAWN_FREQUENCY / 1e6:g} MHz: {summary(drawn(devices, corner, scale))}")
+
+    print("departures of the drawn core from the worst_vneg sizing:")
+    reservoir = solve(devices, corner, options.cf, scale, gate_ripple=False)
+    for key, reason in departures(devices, found, reservoir).items():
+        print(f"  {key}: {reason}")
+    print("  s1p, s5 and s6 go with s1n, s2 and s3 above")
 
 
 if __name__ == "__main__":

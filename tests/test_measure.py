@@ -213,14 +213,41 @@ def test_margin_takes_the_smaller_rail():
     assert startup.figures(time, columns, 1e-6)["margin_mv"] == pytest.approx(50.0, abs=1.0)
 
 
-@pytest.mark.parametrize("order", [0, 1, 2])
+JUNCTIONS = ("T above VHI", "VIN above VHI", "VNEG above B", "B above VIN", "T below VSS")
+
+
+def plant_junction_biases(columns, biases):
+    """One forward bias for each junction, each at its own sample."""
+    plain = {name: values.copy() for name, values in columns.items()}
+    at = dict(zip(JUNCTIONS, (20000, 25000, 30000, 35000, 37000)))
+    columns["top"][at["T above VHI"]] = plain["vhi"][at["T above VHI"]] + biases[0]
+    columns["vin"][at["VIN above VHI"]] = plain["vhi"][at["VIN above VHI"]] + biases[1]
+    columns["bottom"][at["VNEG above B"]] = plain["vneg"][at["VNEG above B"]] - biases[2]
+    columns["bottom"][at["B above VIN"]] = plain["vin"][at["B above VIN"]] + biases[3]
+    columns["top"][at["T below VSS"]] = -biases[4]
+
+
+@pytest.mark.parametrize("order", range(5))
 def test_junction_forward_bias_takes_the_worst(order):
     time, columns = startup_case(2e-6, 2e-6)
-    biases = [(0.3, 0.2, 0.5), (0.5, 0.3, 0.2), (0.2, 0.5, 0.3)][order]
-    columns["top"][20000] = columns["vhi"][20000] + biases[0]
-    columns["vin"][25000] = columns["vhi"][25000] + biases[1]
-    columns["bottom"][30000] = columns["vneg"][30000] - biases[2]
+    biases = np.roll([0.5, 0.3, 0.2, 0.25, 0.15], order)
+    plant_junction_biases(columns, biases)
     assert startup.figures(time, columns, 1e-6)["junction_fwd_mv"] == pytest.approx(500.0, abs=0.1)
+
+
+@pytest.mark.parametrize("junction", ["B above VIN", "T below VSS"])
+def test_plate_junctions_count_with_their_sign(junction):
+    # Only the named junction is forward-biased, by 0.45 V; the same excursion the other way is harmless
+    time, columns = startup_case(2e-6, 2e-6)
+    biases = [0.0] * 5
+    biases[JUNCTIONS.index(junction)] = 0.45
+    plant_junction_biases(columns, biases)
+    assert startup.figures(time, columns, 1e-6)["junction_fwd_mv"] == pytest.approx(450.0, abs=0.1)
+
+    time, columns = startup_case(2e-6, 2e-6)
+    biases[JUNCTIONS.index(junction)] = -0.45
+    plant_junction_biases(columns, biases)
+    assert startup.figures(time, columns, 1e-6)["junction_fwd_mv"] < 120.0
 
 
 def test_rail_that_never_settles_fails():

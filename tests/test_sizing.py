@@ -87,3 +87,50 @@ def test_sizing_meets_the_ripple_floor(typical):
     assert found["frequency_mhz"] >= 5.62 - 1e-6
     assert found["ripple_mv"] <= 75.0
     assert found["vpos"] > 3.9 and found["vneg"] < -1.8
+
+
+# GATE CHARGE ON THE RAILS
+
+def test_gate_charge_adds_its_mean_current_to_the_rail():
+    # 6 pC every two periods of 6 MHz is 18 uA
+    assert equations.rail_load(50e-6, 6e-12, 6e6) == pytest.approx(68e-6, rel=1e-9)
+
+
+def test_gate_charge_takes_its_share_of_the_ripple_bound():
+    # 0.75 x 6 pC / 200 pF = 22.5 mV of the 75 mV, so f >= 1.5 x 50 uA / (52.5 mV x 200 pF)
+    assert equations.ripple_bound_frequency(50e-6, 200e-12, 75e-3, 6e-12) == pytest.approx(7.143e6, rel=1e-3)
+    load = equations.rail_load(50e-6, 6e-12, 7.143e6)
+    assert equations.ripple(load, 7.143e6, 200e-12) == pytest.approx(75e-3, rel=1e-3)
+    with pytest.raises(ValueError, match="gate charge alone"):
+        equations.ripple_bound_frequency(50e-6, 200e-12, 75e-3, 21e-12)
+
+
+def known_devices():
+    per_um = 2e-15
+    return characterise.Devices(
+        resistance_width={name: 4000.0 for name in ("s1n", "s1p", "s2", "s3", "s4", "s5", "s6")},
+        gate_energy={}, mim_density=2e-15,
+        gate_charge={"s1n": per_um, "s1p": 3 * per_um, "s2": 3 * per_um, "s3": per_um, "s4": per_um, "s5": 3 * per_um,
+                     "s6": 2 * per_um},
+        shifter_charge={"pos": 0.1e-12, "neg": 0.2e-12})
+
+
+def test_gate_charge_per_rail_counts_each_edge():
+    widths = {"s1n": 60, "s1p": 40, "s2": 40, "s3": 20, "s4": 56, "s5": 60, "s6": 40, "link": 48}
+    found = size.gate_charges(known_devices(), widths)
+    # VPOS: 2 x (0.12 + 0.24 + 0.1) + 0.528 + 0.1 pC; VNEG: 2 x (0.112 + 0.2) + 0.16 + 0.2 pC
+    assert found["vpos"] == pytest.approx(1.548e-12, rel=1e-9)
+    assert found["vneg"] == pytest.approx(0.984e-12, rel=1e-9)
+
+
+def test_gate_charge_lowers_both_rails():
+    devices = known_devices()
+    widths = dict(size.DRAWN_WIDTHS)
+    loaded = size.budgets(devices, characterise.Corner(), widths, 6e6, 120e-12, 1.0)
+    devices.gate_charge = {name: 0.0 for name in devices.gate_charge}
+    devices.shifter_charge = {"pos": 0.0, "neg": 0.0}
+    bare = size.budgets(devices, characterise.Corner(), widths, 6e6, 120e-12, 1.0)
+    assert bare["load_ua"]["vpos"] == pytest.approx(50.0)
+    assert loaded["load_ua"]["vpos"] == pytest.approx(50 + 1.548 * 3, rel=1e-6)
+    assert loaded["vpos"] < bare["vpos"] and loaded["vneg"] > bare["vneg"]
+    assert loaded["ripple_mv"] > bare["ripple_mv"]
