@@ -20,7 +20,7 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 ## Pump core
 
-- The kit's p-well to deep n-well diode (`model__parasitic__diode_pw2dn`) injected a false current in circuit. It drained 358 uA from VNEG and pulled it to -3.2 V, although the junction sits reverse-biased by VIN - VNEG throughout. It was taken out, so the schematic lacks that junction's capacitance until the layout is extracted.
+- The kit's p-well to deep n-well diode (`model__parasitic__diode_pw2dn`) injected a false current in circuit. It drained 358 uA from VNEG and pulled it to -3.2 V, although the junction sits reverse-biased by VIN - VNEG throughout. It was taken out, so the schematic lacks that junction's capacitance until the layout is extracted. We traced the cause in small decks. The kit's diode subcircuit passes the instance's own area and perimeter (in um2 and um) over the `area = 1e12` of its model card, and the xschem diode symbol's template carries area 1e12 and perimeter 4e6 until they are set. Such an instance draws 9.4 uA at 4.2 V reverse at tt and 13.7 mA at ff and 85 C, with 187 uF of junction capacitance, which is the size of junction that the 358 uA needs. A junction of the drawn size (for example 600 um2 and 100 um) gives 4 to 14 pA and 0.135 pF. An instance of this diode must always carry the drawn p-well's area and outline.
 - A `.meas` named `vpos` hid the node vector `v(vpos)` in a design deck, so later measures read 0. Measure names now differ from node names.
 - lvlshift_neg first took 2 ns, because the latch NMOS with 4.2 V of gate drive fought the 4 um pull-ups. The latch NMOS went to 0.5/1 um and the pull-ups to 6 um, which gives 0.8 to 1.2 ns.
 - Widening S2 to 200 um and S6 to 120 um, to hold T and B at their rails in the first cycles, left the start-up forward bias at 0.94 and 0.53 V while ripple rose to 102 mV and efficiency fell 3 points. It was reverted.
@@ -33,3 +33,12 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - In the first inversions VNEG - B reached 0.39 V at tt, set by S3's saturation current times S6's resistance. S3 went from 40 to 20 um (0.22 V at tt, 0.26 V at ff_hot) for 5 mV of VNEG. A 48 um S6 gained only 13 mV on B for 0.3 points of efficiency and was not kept.
 - VPOS ripple was 93.8 mV at tt and 105 mV at ff_hot in the pump bench. Besides the P2-start dip (16.6 mV), the S1 and S2 gate edges drew on VPOS between transfers, so the sawtooth fell as if loaded by 54.6 uA. With the 50 pF reservoir recharged through the link the dip is 9.3 mV and the slope matches 50 uA, and the pump bench gives 74.9 mV at tt and 84.8 mV at ff_hot. Along the way 10 pF with a 32 um link gave 88 mV and 30 pF gave 80.5 mV in the design deck. Letting S5 lead S2 was rejected without simulation, since T would rise about 3 V/ns before the link closes at start-up.
 - The startup measurement first left out the S1 PMOS source junction (VIN above VHI). A ramp deck showed 0.90 V there before the link and reservoir change and 0.12 to 0.19 V after, and junction_fwd_mv now includes it.
+- When the wire-load estimates and the bottom-plate capacitor left the schematic, T and B floated on junction capacitance alone through the 4 ns gaps. The S2, link and S5 gate edges at each P2 end lifted T 0.41 V above VHI and B 0.38 V above VIN, and the S3 and S6 edges dropped T to -0.27 V at each P3 end. junction_forward read 407.5, 423.2 and 499.2 mV at tt, ss_cold and ff_hot in the schematic startup bench, against 218, 187 and 264 mV with the estimates. The row is judged on the extracted core, which carries the drawn capacitance of T and B.
+
+## Switch-gate gaps
+
+- A switch counts as on while its gate is more than 10% of its own swing away from its off rail (0.44 V of a 4.4 V swing), below the g5v0d10v5 thresholds of 0.63 V (NMOS) and 0.79 V (PMOS) at ff and 85 C. A 5% level counted the 0.1 ns kicks of 0.14 V that other edges couple onto G5 as turn-ons and read a false S1 to S5 overlap of -122 ns, so the level stays at 10%.
+
+## Sizing
+
+- Counting the gate charge in each rail's load (4.9 to 5.0 pC per two periods on VPOS, 3.3 pC on VNEG) moves the ripple bound from 5.62 to about 7.8 MHz, since the gate charge takes 0.75 Qg/C of the ripple budget whatever the frequency. The drawn 6 MHz is kept, because the 50 pF VHI reservoir carries the gate edges between boosts, and `python3 -m sizing.size` prints this departure and its reason with the others.
