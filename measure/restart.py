@@ -1,0 +1,77 @@
+import numpy as np
+
+from .startup import VNEG_MAX, VPOS_MIN
+from .waveform import MeasureError, command, crossings, mean, read
+
+COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg")
+VIN_GOOD = 2.0
+
+
+def enable_edges(time, enable):
+    """Falling and rising EN edges at half its highest level."""
+    level = 0.5 * enable.max()
+    if level <= 0:
+        raise MeasureError("EN never rises above 0 V")
+    return crossings(time, enable, level, rising=False), crossings(time, enable, level, rising=True)
+
+
+def cycle_mean_peak(time, current, start, period):
+    """Largest mean of current over any window of one period that begins at or after start."""
+    if time[-1] - start < period:
+        raise MeasureError(f"less than one period ({period:g} s) after {start:g} s")
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    ends = time[time >= start + period]
+    window_charge = np.interp(ends, time, charge) - np.interp(ends - period, time, charge)
+    return window_charge.max() / period
+
+
+def lowest_after_good(time, vin, start):
+    """Lowest VIN after it first reaches VIN_GOOD at or after start."""
+    after = time >= start
+    if vin[after][0] >= VIN_GOOD:
+        good = start
+    else:
+        rises = crossings(time[after], vin[after], VIN_GOOD, rising=True)
+        if not len(rises):
+            raise MeasureError(f"VIN never reaches {VIN_GOOD} V after {start * 1e6:.3g} us")
+        good = rises[0]
+    return min(np.interp(good, time, vin), vin[time > good].min())
+
+
+def figures(time, columns, tail, period):
+    falls, rises = enable_edges(time, columns["en"])
+    if len(falls) != len(rises) or len(falls) > 1:
+        raise MeasureError(f"EN falls {len(falls)} and rises {len(rises)} times, expected both once or neither")
+
+    # Power-up has no EN edge and is judged from the start. A restart is judged from the EN fall for current and
+    # from the EN rise for VIN, which sits at 0 V while EN is low.
+    stress_from = falls[0] if len(falls) else time[0]
+    restart_at = rises[0] if len(rises) else time[0]
+    if len(falls) and rises[0] < falls[0]:
+        raise MeasureError("EN rises before it falls")
+
+    final = {rail: mean(time, columns[rail], time[-1] - tail, time[-1]) for rail in ("vpos", "vneg")}
+    return {
+        "margin_mv": 1e3 * min(final["vpos"] - VPOS_MIN, VNEG_MAX - final["vneg"]),
+        "iin_peak_ma": 1e3 * cycle_mean_peak(time, columns["iin"], stress_from, period),
+        "iin_max_ma": 1e3 * columns["iin"][time >= stress_from].max(),
+        "vin_min_mv": 1e3 * lowest_after_good(time, columns["vin"], restart_at),
+        "vpos_end": final["vpos"],
+        "vneg_end": final["vneg"],
+    }
+
+
+def main():
+    def options(parser):
+        parser.add_argument("--tail", type=float, default=1e-6, help="seconds averaged at the end for the final values")
+        parser.add_argument("--period", type=float, default=2 / 6e6, help="averaging window of the peak current, one pump cycle")
+
+    def measure(path, chosen):
+        time, columns = read(path, COLUMNS)
+        return figures(time, columns, chosen.tail, chosen.period)
+
+    command("restart", "restart.txt", options, measure)
+
+
+if __name__ == "__main__":
+    main()

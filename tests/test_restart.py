@@ -1,0 +1,133 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import restart
+from measure.waveform import MeasureError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PERIOD = 2 / 6e6
+
+
+def restart_case(vpos_end=4.2, vneg_end=-2.0, enable=(2e-6, 3e-6)):
+    """EN low between the two times (None for power-up), VIN back at 2.2 V 2 us after EN rises, rails settled
+    with exponential tails, and 5 mA pulses of 20 ns once per cycle into the pump."""
+    time = np.arange(0, 30e-6, 0.5e-9)
+    columns = {"vdd": np.full_like(time, 3.3), "en": np.full_like(time, 1.8)}
+    if enable:
+        fall, rise = enable
+        columns["en"][(time > fall) & (time < rise)] = 0.0
+        on = np.clip(time - rise, 0, None)
+        columns["vin"] = np.where(time < fall, 2.2, np.minimum(2.2, 1.1e6 * on))
+    else:
+        columns["vin"] = np.minimum(2.2, 0.2e6 * time)
+    columns["iin"] = 5e-3 * (np.mod(time, PERIOD) < 20e-9)
+    tail = np.exp(-time / 3e-6)
+    columns["vpos"] = vpos_end + (4.4 - vpos_end) * tail
+    columns["vneg"] = vneg_end + (-2.2 - vneg_end) * tail
+    return time, columns
+
+
+def write(path, time, columns):
+    lines = [" ".join(["time", *restart.COLUMNS])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *(columns[name] for name in restart.COLUMNS))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# MARGIN
+
+@pytest.mark.parametrize("rails, expected", [((4.05, -2.1), 150.0), ((4.3, -1.95), 150.0), ((4.2, -1.7), -100.0)])
+def test_margin_takes_the_smaller_rail_with_its_sign(rails, expected):
+    time, columns = restart_case(*rails)
+    assert restart.figures(time, columns, 1e-6, PERIOD)["margin_mv"] == pytest.approx(expected, abs=0.5)
+
+
+# PUMP CURRENT
+
+def test_cycle_mean_of_pulses_alone():
+    time, columns = restart_case()
+    found = restart.figures(time, columns, 1e-6, PERIOD)
+    assert found["iin_peak_ma"] == pytest.approx(0.3, rel=0.04)
+    assert found["iin_max_ma"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("levels", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_crowbar_peak_takes_the_larger_in_either_order(levels):
+    time, columns = restart_case()
+    columns["iin"][(time > 4e-6) & (time < 5e-6)] += levels[0]
+    columns["iin"][(time > 8e-6) & (time < 9e-6)] += levels[1]
+    assert restart.figures(time, columns, 1e-6, PERIOD)["iin_peak_ma"] == pytest.approx(2.3, rel=0.02)
+
+
+def test_current_back_into_vin_is_no_peak():
+    time, columns = restart_case()
+    columns["iin"][(time > 4e-6) & (time < 5e-6)] -= 2e-3
+    assert restart.figures(time, columns, 1e-6, PERIOD)["iin_peak_ma"] == pytest.approx(0.3, rel=0.04)
+
+
+def test_current_before_en_falls_is_left_out():
+    time, columns = restart_case()
+    columns["iin"][time < 1e-6] += 5e-3
+    assert restart.figures(time, columns, 1e-6, PERIOD)["iin_peak_ma"] == pytest.approx(0.3, rel=0.04)
+
+
+# LOWEST VIN
+
+def test_lowest_vin_after_restart_ignores_en_low_and_ramp():
+    time, columns = restart_case()
+    columns["vin"][(time > 6e-6) & (time < 6.1e-6)] = 1.9
+    assert restart.figures(time, columns, 1e-6, PERIOD)["vin_min_mv"] == pytest.approx(1900.0, abs=0.5)
+
+
+@pytest.mark.parametrize("dips", [(1.9, 1.7), (1.7, 1.9)])
+def test_lowest_vin_at_power_up_takes_the_deeper_dip(dips):
+    time, columns = restart_case(enable=None)
+    columns["vin"][(time > 14e-6) & (time < 14.1e-6)] = dips[0]
+    columns["vin"][(time > 20e-6) & (time < 20.1e-6)] = dips[1]
+    assert restart.figures(time, columns, 1e-6, PERIOD)["vin_min_mv"] == pytest.approx(1700.0, abs=0.5)
+
+
+def test_vin_that_never_recovers_fails():
+    time, columns = restart_case()
+    columns["vin"] = np.minimum(columns["vin"], 1.8)
+    with pytest.raises(MeasureError, match="never reaches 2.0 V"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
+# BAD INPUT
+
+def test_two_restarts_fail():
+    time, columns = restart_case()
+    columns["en"][(time > 10e-6) & (time < 11e-6)] = 0.0
+    with pytest.raises(MeasureError, match="falls 2 and rises 2"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
+def test_en_that_never_rises_fails():
+    time, columns = restart_case()
+    columns["en"][:] = 0.0
+    with pytest.raises(MeasureError, match="never rises"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError, match="not numbers"):
+        read(CASES / "restart_garbled.txt", restart.COLUMNS)
+
+
+def test_command_reads_the_file_and_fails_without_it(tmp_path):
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "-m", "measure.restart"], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode != 0 and "restart.txt" in done.stderr
+
+    time, columns = restart_case(4.05, -2.1)
+    write(tmp_path / "restart.txt", time[::10], {name: wave[::10] for name, wave in columns.items()})
+    done = subprocess.run([sys.executable, "-m", "measure.restart"], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode == 0
+    assert "margin_mv = 150" in done.stdout
