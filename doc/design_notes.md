@@ -42,3 +42,9 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 ## Sizing
 
 - Counting the gate charge in each rail's load (4.9 to 5.0 pC per two periods on VPOS, 3.3 pC on VNEG) moves the ripple bound from 5.62 to about 7.8 MHz, since the gate charge takes 0.75 Qg/C of the ripple budget whatever the frequency. The drawn 6 MHz is kept, because the 50 pF VHI reservoir carries the gate edges between boosts, and `python3 -m sizing.size` prints this departure and its reason with the others.
+
+## Restart and crossings
+
+- In the restart case with EN low for 1 us, VPOS falls from 4.2 to 3.6 V, although the 50 uA load accounts for only 0.25 V. The rest flows back through the pump into VIN (up to 0.38 mA) and out through the LDO's discharge NMOS. The shifters still switch with VHI at VPOS while VIN restarts, and VPOS is back at 4.0 V 2 us after EN rises, so the EN-low discharge of the plan was not built.
+- A crossing run with `--corner` alone moved every startup row onto the crossing, including the one that sets vdd = 3.6 V, so a 3.0 V crossing also ran at 3.6 V. `crossings/run.py` now pins the startup bench with `--at vdd=` and `--at vdig=` of the crossing.
+- Once the drawn core's layout key was in the configuration, `signoff sim` simulated the extracted core in the crossing runs that started after it. The two runs that picked it up were stopped and rerun, and `crossings/run.py` passes `--schematic` in every run, so that one table holds one view.
