@@ -152,15 +152,15 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l70 lab=OUT1}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l72 lab=VDD}
 T {MP: pass device, wide for gm at the bleed current} 340 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RZ W=1 L=134 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RZ W=1 L=90 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l73 lab=OUT1}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l74 lab=CZ}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l75 lab=VSS}
-T {RZ: 44 kOhm, zero near the light-load output pole} 740 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
+T {RZ: 30 kOhm, zero at 1.3 MHz between the 10 uA and 1 mA poles} 740 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l76 lab=CZ}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l77 lab=VOUT}
-T {CC: Miller capacitor 4.5 pF, metal3 plate (c1) on VOUT} 1140 950 0 0 0.2 0.2 {}
+T {CC: Miller capacitor 4.3 pF, metal3 plate (c1) on VOUT} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RBL W=2 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l78 lab=VOUT}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l79 lab=VSS}

@@ -42,9 +42,9 @@ Figures at 50 uA on each rail unless the row says otherwise. A miss is marked **
 | start-up time to 90% (startup, stretch) | at most 30 us | 3.43 us | 3.43 us | 3.43 us | 3.27 us | | |
 | junction forward bias (startup, project row) | at most 400 mV | **424 mV** | **476 mV** | **532 mV** | **416 mV** | | |
 | restart margin, worst of three cases (restart, project row) | at least 0 mV | 210 mV | 197 mV | 171 mV | 231 mV | 210 mV | 231 mV |
-| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 68.0 deg | 74.1 deg | 72.4 deg | 68.0 deg | 68.0 deg | 68.0 deg |
-| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 47.7 deg | 70.1 deg | 73.4 deg | **42.6 deg** | 47.7 deg | **42.6 deg** |
-| LDO loop gain at 50 kHz, pump load (ldo_loop, project row) | at least 32 dB | 36.7 dB | 32.3 dB | 34.4 dB | 35.0 dB | 36.7 dB | 35.0 dB |
+| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 67.8 deg | 66.3 deg | 63.6 deg | 69.5 deg | 67.8 deg | 69.5 deg |
+| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 67.6 deg | 81.7 deg | 79.2 deg | 64.7 deg | 67.6 deg | 64.7 deg |
+| LDO loop gain at 50 kHz, pump load (ldo_loop, project row) | at least 32 dB | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
 | LDO output, nominal (ldo_dc) | 2.156 to 2.244 V | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
 | clock gap at clkgen (clockgen) | at least 2 ns | 4.47 ns | 3.88 ns | 4.48 ns | 3.78 ns | 4.47 ns | 3.78 ns |
 | clock gap at the switch gates (clockgen, project row) | at least 2 ns | 4.05 ns | 3.50 ns | 4.01 ns | 3.44 ns | 4.05 ns | 3.44 ns |
@@ -66,4 +66,4 @@ A lowest VIN of 2.000 V means that VIN never fell back below 2.0 V once it had r
 ## Misses
 
 - The junction forward bias exceeds its 400 mV project limit at every crossing. On the slow and fast hot 3.0 V crossings the largest term is VNEG above B in the first inversions (532 mV at ss_hot_3v0_low_rc and 476 mV at ff_hot_3v0, both 0.76 us after EN rises), which S3's strength against S6 sets. On the cold 3.6 V crossings it is T above VHI in steady state (424 mV at ss_cold_3v6, 416 mV at ff_cold_3v6_high_rc), where B above VIN also reaches 397 to 403 mV. Both belong to the pump core, which is being drawn, so the row stays in `signoff/pending` with these figures.
-- The LDO phase margin at 1 mA is 42.6 deg at fast transistors, -20 C, 3.6 V and high passives, against 45 deg. The unity-gain frequency at 1 mA rises to 7.2 MHz there (4.3 MHz at ff_hot_3v0), which brings it close to the output pole. ss_cold_3v6 keeps 47.7 deg. The locked corners cannot reach fast transistors with high passives, so this case cannot be written as a row on a locked corner with `at`. It stays in `signoff/pending` until the LDO compensation is reworked.
+- The LDO phase margin at 1 mA was 42.6 deg at ff_cold_3v6_high_rc in the first crossing run, against 45 deg, with unity gain at 7.2 MHz close to the pole that the nulling resistor forms with the pass gate. The nulling resistor went from 44 to 30 kOhm and the Miller capacitor from 4.45 to 4.26 pF (design notes, LDO). The LDO rows above come from the rerun of ldo_loop after that change (`signoff sim crossings/agapump_crossings.toml ldo_loop --corner NAME --samples 0 --schematic -j 1 --at iload=I`), and the worst margins are now 63.6 deg at 10 uA and 64.7 deg at 1 mA. The 1.62 V EN columns repeat their parent crossings for ldo_loop, because its deck holds the enable at VDD and does not use vdig.

@@ -6,8 +6,11 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 - Voltage injection at FB gave a false loop reading, with a notch near 6 MHz and a second 0 dB crossing near 40 MHz. The divider's 27 kOhm source resistance is not small against the input pair's gate capacitance, so the injection there is not valid. The injection moved to where VOUT drives the 110 kOhm divider, a low-impedance point, and the loop reads cleanly.
 - With Cc = 8 pF the loop gain at 50 kHz was 29.5 dB (unity gain 1.2 MHz), short of the 32 dB that the rejection budget needs. Cc went to 4.5 pF and Rz from 20 to 44 kOhm, which keeps the zero on the light-load output pole and gives 34.6 dB at tt.
-- At 10 uA the output pole sits near 0.76 MHz, below unity gain, because the pass device has only 2.5 mS at 197 uA against 520 pF. The bleed alone cannot hold the pole above unity gain as planned (R13), so the Rz zero is placed on it.
+- At 10 uA the output pole sits near 0.76 MHz, below unity gain, because the pass device has only 2.5 mS at 197 uA against 520 pF. The bleed alone cannot hold the pole above unity gain as planned (R13), so the Rz zero is placed near it.
 - Doubling the input pair to 80 um cut the 1 mA phase margin from 59 to 43 deg through the extra drain capacitance on the mirror and first-stage output. It was reverted.
+- At 1 mA the loop crosses 0 dB above the Rz-Cc zero, where the first stage's gain flattens near gm1 Rz, so unity gain grows with Rz and with the pass device's gm. At fast transistors, -20 C, 3.6 V and high passives (a crossing outside the locked corners) it reached 7.2 MHz, close to the pole that Rz forms with the pass gate's capacitance, and the margin fell to 42.6 deg. Rz went from 44 to 30 kOhm (L from 134 to 90 um), which moves the zero from 0.8 to 1.3 MHz, just above the 10 uA output pole. The worst margins over the locked corners and the four crossings are now 63.6 deg at 10 uA and 64.7 deg at 1 mA.
+- A sweep of Rz alone traded one load against the other. As worst margin at 10 uA and 1 mA over the locked corners and crossings, L = 70 um gave 58.6 and 74.5 deg, 90 um 64.9 and 65.1, 115 um 69.8 and 51.8.
+- With Cc at 4.45 pF the 30 kOhm Rz cost 0.008 dB of 50 kHz loop gain at ff_hot_3v0 (32.33 dB), because the zero moved up. Cc went to 46 x 46 um (4.26 pF), which gives 0.36 dB more at every corner (32.69 dB there). A 44 x 44 um Cc would give 1.1 dB more, but the best balance of margins then falls to 61.4 deg, so it was not taken.
 - The first EN receiver (NMOS 10/0.5 against PMOS 0.5/20) tripped at 0.46 V at sf and 85 C, since its threshold followed the NMOS threshold alone. Resized to NMOS 1/2 against PMOS 1/16, it trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V.
 - With EN low, an ideal current-source load pulled VOUT to -0.57 V in a design deck. This is a bench artefact, and the off state is checked with a resistive load. The pump benches load the rails with sinks that fade out near ground for the same reason.
 
