@@ -7,7 +7,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test pytest signoff startup clean
+.PHONY: all netlists layout test pytest signoff startup clean
 
 all: startup
 
@@ -21,16 +21,27 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/pump_core.tcl < /dev/null > magic.log
+	test -s build/layout/pump_core.gds
+
 startup: netlists
 	signoff sim signoff/agapump.toml startup --corner tt
+
+# Crossing corners outside CI, three simulations at a time
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) crossings/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 clean:
 	rm -rf build
