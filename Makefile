@@ -32,7 +32,7 @@ startup: netlists
 
 # Crossing corners outside CI, three simulations at a time
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) crossings/run.py
 
 pytest:

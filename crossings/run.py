@@ -1,4 +1,5 @@
 import argparse
+import os
 import subprocess
 import sys
 import tomllib
@@ -10,8 +11,8 @@ OUT = Path("build/crossings")
 CROSSINGS = ["ss_cold_3v6", "ff_hot_3v0", "ss_hot_3v0_low_rc", "ff_cold_3v6_high_rc"]
 EN_CASES = ["ss_cold_3v6_en1v62", "ff_cold_3v6_high_rc_en1v62"]
 
-# Longest first, so the three workers finish together. Every run takes the schematic core, extracted or not, so
-# the crossings compare with the corner figures of the same netlist. startup is left out of the EN cases because its
+# Longest first, so the workers finish together. Every run takes the drawn core, extracted as in the sign-off
+# configuration, so the crossings compare with the corner figures of the same netlist. startup is left out of the EN cases because its
 # function_en_1v62 rows already run it with 1.62 V logic at every crossing.
 BENCHES = ["restart", "pump", "startup", "clockgen", "ldo_dc", "ldo_loop"]
 EN_BENCHES = ["restart", "clockgen", "ldo_dc", "ldo_loop"]
@@ -38,7 +39,7 @@ def startup_points(corner):
 def run(job):
     corner, bench = job
     folder = OUT / f"{corner}_{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--schematic", "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     if bench == "startup":
         command += startup_points(corner)
     done = subprocess.run(command, capture_output=True, text=True)
@@ -119,10 +120,10 @@ def main():
     parser.add_argument("--corner", action="append", default=[], help="only this crossing (repeatable)")
     parser.add_argument("--bench", action="append", default=[], help="only this bench (repeatable)")
     parser.add_argument("--report", action="store_true", help="only rewrite figures.md from earlier runs")
-    parser.add_argument("-j", "--jobs", type=int, default=3, help="concurrent simulations, at most 3")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="concurrent simulations, at most the machine's cores")
     options = parser.parse_args()
-    if not 1 <= options.jobs <= 3:
-        sys.exit("crossings: between 1 and 3 concurrent simulations")
+    if not 1 <= options.jobs <= os.cpu_count():
+        sys.exit(f"crossings: between 1 and {os.cpu_count()} concurrent simulations")
 
     chosen = jobs(options.corner, options.bench)
     if not chosen:

@@ -51,3 +51,23 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - In the restart case with EN low for 1 us, VPOS falls from 4.2 to 3.6 V, although the 50 uA load accounts for only 0.25 V. The rest flows back through the pump into VIN (up to 0.38 mA) and out through the LDO's discharge NMOS. The shifters still switch with VHI at VPOS while VIN restarts, and VPOS is back at 4.0 V 2 us after EN rises, so the EN-low discharge of the plan was not built.
 - A crossing run with `--corner` alone moved every startup row onto the crossing, including the one that sets vdd = 3.6 V, so a 3.0 V crossing also ran at 3.6 V. `crossings/run.py` now pins the startup bench with `--at vdd=` and `--at vdig=` of the crossing.
 - Once the drawn core's layout key was in the configuration, `signoff sim` simulated the extracted core in the crossing runs that started after it. The two runs that picked it up were stopped and rerun, and `crossings/run.py` passes `--schematic` in every run, so that one table holds one view.
+
+## Pump core layout
+
+- The kit's MOSFET procedure takes `w` as the width of one finger. The first drawing made every multi-finger device nf times too wide (S1N at 360 um), and the script now passes W/nf.
+- The kit's guard-ring procedure fills its inside with its substrate type. With the n-tap ring drawn as n-well, the whole isolated p-well became n-well, and LVS shorted VIN to VNEG and VSS. The ring is now drawn with p-well, and the n-well ring is painted over it afterwards.
+- A 0.26 um via1 on 0.23 um metal1 broke Magic's directional enclosure rule (2795 markers). Each via1 now gets a 0.26 x 0.56 um metal1 pad along its wire.
+- The straps of the narrowest devices ended inside the outer risers' via2 (58 KLayout and 457 Magic markers). Device footprints are now at least 4.2 um wide.
+- Tap rings with metal on all four sides failed mcon spacing and metal1 width at the corners. Only the top side carries metal now.
+- With Cvhi above the channel the core took 0.277 mm2. Cvhi now sits beside Cf under the leaf row, and the core takes 0.213 mm2.
+- Magic reports 5.33 pF between T and B and 2.29 pF between VHI and VIN from metal4 over metal3 inside the MIM units, on top of the MIM devices themselves, so it is most likely counted twice. It makes Cf about 4.4% larger. Removing both moved core_vneg from -1.971 to -1.964 V in the core bench at tt, so that figure is about 7 mV optimistic. The T-to-B term costs no efficiency, because it lies across Cf.
+- Magic extracts no p-well to deep n-well diode. It gives that junction as 105 fF between VIN and VNEG. The isolated p-wells take 707 um2 (190 um of outline) in three deep n-wells of 1019 um2 in all, so the extracted core carries no false junction current.
+- The extracted core carries 88 fF from T and 980 fF from B to VSS, against the former estimates of 0.5 pF on T and 1.04 pF on B (0.3 pF of wire and 0.74 pF of bottom plate).
+
+### Efficiency on the extracted core
+
+The extracted core lost far more efficiency than its T and B capacitance explains: 54.90% at tt against 69.30% for the schematic without wire loads (pump bench, `signoff sim signoff/agapump.toml pump --corner tt`). In the core bench the extracted core drew 48.9 uA more from the supply than with its wiring capacitance removed (455.6 against 406.7 uA). Removing groups of extracted capacitors gave 20.5 uA for the level shifters' inner nodes (2.7 times their CV2f, so the slower latch edges add crowbar current), 15.0 uA for the gate and phase lines, 13.7 uA for B and 2.6 uA for T.
+
+- Attempt 1, the first clean layout: 54.90% at tt.
+- Attempt 2: lvlshift_pos for S1 and lvlshift_neg for S4 (the 6 MHz gate drivers with the widest swing) moved next to their switches, switching nets took the tracks nearest the devices, and the top tracks went to 1.5 um spacing. The supply current fell to 450.9 uA, which gave 56.08% at tt and 54.81% at ff_hot, a miss.
+- Attempt 3: straps run only from their vias to their riser, risers narrowed to 0.37 um and switching tracks to 0.3 um. The supply current fell to 447.1 uA, which gives 57.01% at tt, 57.93% at ss_cold and 55.74% at ff_hot. The row is met, with 0.74 points to spare at ff_hot. More margin needs a denser shifter layout (shared wells and shorter inner nets).
