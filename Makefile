@@ -27,7 +27,7 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/pump_core.tcl < /dev/null > magic.log
 	test -s build/layout/pump_core.gds
 
-startup: netlists
+startup: netlists layout
 	signoff sim signoff/agapump.toml startup --corner tt
 
 # Crossing corners outside CI, three simulations at a time

@@ -57,15 +57,18 @@ The model agreement row has no figure yet, because the real-number model is not 
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at each corner, holds every figure to the locked limits in `signoff/agapump.limits.toml`, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also needs ngspice 45, xschem with the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest (`requirements.txt`).
+It also needs ngspice 45, xschem and Magic with the sky130A PDK under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), and Python 3 with NumPy and pytest (`requirements.txt`). The layout picture is rendered with the `klayout` module of `$PYTHON_EXE`.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells and runs the whole circuit at typical: start-up from both rails at ground |
+| `make` | netlists the xschem cells, draws the pump core and runs the whole circuit at typical: start-up from both rails at ground |
+| `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.gds` |
 | `make test` | the test command of CI: pytest, then `signoff run` whole on each configuration in `signoff/` |
-| `python3 -m sizing.size` | prints the frequency, switch widths and predicted rails at typical and at the worst VNEG corner |
+| `make crossings` | runs each block's shortest bench at the four crossing corners outside CI (`doc/crossings.md`) |
+| `python3 -m sizing.size` | prints the frequency, switch widths, gate-charge loads and predicted rails at typical and at the worst VNEG corner, with the reason for each drawn width that departs from them |
+| `$PYTHON_EXE layout/render.py build/layout/pump_core.gds doc/pump_core_layout.png` | renders the drawn core |
 
 `.ci/run` installs what CI uses, runs `make test` and prints `signoff/pending`.
 
@@ -75,8 +78,11 @@ It also needs ngspice 45, xschem with the sky130A PDK under `$PDK_ROOT`, and Pyt
 |---|---|
 | `xschem/` | leaf cells (LDO core, divider, EN receiver, clock cells, level shifters, well selector, switches) |
 | `spice/` | upper levels: `ldo`, `clkgen`, `pump_core`, `pump`, `agapump` |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and the pump core's design deck |
-| `measure/` | gap, pump and start-up measurements that the benches call after each run |
+| `layout/` | the Magic script that draws the pump core, and its renderer |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configurations, and the pump core's design deck |
+| `measure/` | gap, pump, start-up and restart measurements that the benches call after each run |
 | `sizing/` | switch and MIM characterisation and the sizing equations |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the plan review |
+| `crossings/` | the crossing corners and the script that runs them |
+| `signoff/` | the sign-off configurations (`agapump` of kind models, `pump_core` of kind analog), the locked limits and the pending list |
+| `tests/` | pytest cases of the measurements and the sizing, their inputs, and the planted faults |
+| `doc/` | design notes, the plan review, the crossing table and the drawn core |
