@@ -51,8 +51,9 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_mhz = $&ugf_mhz"
 
 * LOOP GAIN UNDER THE PUMP
-* 226 uA is the pump's mean draw from VIN: 308 uW delivered at 61.8% efficiency from 2.2 V in the pump bench at tt.
-alter iload dc = 226u
+* 245 uA is the pump's mean draw from VIN: 307 uW delivered at 57.0% efficiency from 2.2 V in the pump bench at tt,
+* extracted core.
+alter iload dc = 245u
 ac dec 100 1k 100meg
 let loop = -v(vout)/v(vsense)
 let loop_db = db(loop)

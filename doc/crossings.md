@@ -15,39 +15,41 @@ The last two are the 3.6 V crossings with 1.62 V logic on EN and CLK. They run r
 
 ## Running
 
-`make crossings` runs `crossings/run.py`, which holds at most three simulations at once and writes every printed figure and every row verdict to `build/crossings/figures.md`. Each case is one command:
+`make crossings` runs `crossings/run.py`, which holds three simulations at once by default (`-j`, at most the machine's cores) and writes every printed figure and every row verdict to `build/crossings/figures.md`. Each case is one command:
 
 ```
-signoff sim crossings/agapump_crossings.toml BENCH --corner NAME --samples 0 --schematic -j 1 --out build/crossings/NAME_BENCH
+signoff sim crossings/agapump_crossings.toml BENCH --corner NAME --samples 0 -j 1 --out build/crossings/NAME_BENCH
 ```
 
 The start-up bench also gets `--at vdd=V --at vdig=1.62[,1.98]` with the crossing's own supply. Without it, `--corner` moves the row that sets vdd = 3.6 onto the 3.0 V crossings too. `--samples 0` runs each bench once without mismatch, so `crossings/agapump_crossings.toml` holds the LDO output and clock-gap limits on the nominal run. signoff exits non-zero when a row is missed, and the script reports that as a failed command.
 
-Every figure below is from the schematic. The pump core's schematic no longer carries its wire-load estimates or the bottom-plate capacitor of Cf, and `--schematic` keeps it in place of the drawn core, so the pump figures will move when the extracted core is simulated.
+The crossings were run twice. The first run (every bench) took the pump core's schematic with `--schematic`, after its wire-load estimates and bottom-plate capacitor had left it and before the drawn core existed. The second run (`python3 crossings/run.py --bench pump --bench startup -j 8`) took the drawn core, extracted for capacitance as in the sign-off configuration, and gives the pump and start-up figures below. The restart, clockgen and LDO figures are from the first run. The LDO benches do not contain the pump core, and the ldo_loop figures come from a rerun after the LDO change noted under Misses. Its loop gain at the pump's mean draw was taken at 226 uA there; at 245 uA, the draw of the extracted core, it reads the same to 0.01 dB at every crossing (`signoff sim crossings/agapump_crossings.toml ldo_loop --corner NAME --samples 0 -j 1 --at iload=1m`).
 
 ## Results
 
 Figures at 50 uA on each rail unless the row says otherwise. A miss is marked **missed**.
 
-| row | limit | ss_cold_3v6 | ff_hot_3v0 | ss_hot_3v0_low_rc | ff_cold_3v6_high_rc | ss_cold_3v6_en1v62 | ff_cold_3v6_high_rc_en1v62 |
-|---|---|---|---|---|---|---|---|
-| VPOS (pump) | at least 3.9 V | 4.194 V | 4.178 V | 4.150 V | 4.215 V | | |
-| VNEG (pump) | at most -1.8 V | -2.010 V | -1.997 V | -1.971 V | -2.031 V | | |
-| efficiency from VIN (pump) | at least 55% | 70.3% | 67.9% | 68.8% | 69.5% | | |
-| VPOS ripple (pump) | at most 100 mV | 66.2 mV | 67.6 mV | 75.0 mV | 59.9 mV | | |
-| rejection at 50 kHz (pump) | at least 22 dB | 30.9 dB | 26.7 dB | 28.7 dB | 29.3 dB | | |
-| VPOS at 100 uA (pump, stretch) | at least 3.9 V | 4.021 V | 3.992 V | 3.935 V | 4.064 V | | |
-| start-up margin (startup) | at least 0 mV | 210 mV | 197 mV | 171 mV | 231 mV | | |
-| start-up margin, 1.62 V logic (startup) | at least 0 mV | 210 mV | 197 mV | 171 mV | 231 mV | | |
-| start-up time to 90% (startup, stretch) | at most 30 us | 3.43 us | 3.43 us | 3.43 us | 3.27 us | | |
-| junction forward bias (startup, project row) | at most 400 mV | **424 mV** | **476 mV** | **532 mV** | **416 mV** | | |
-| restart margin, worst of three cases (restart, project row) | at least 0 mV | 210 mV | 197 mV | 171 mV | 231 mV | 210 mV | 231 mV |
-| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 67.8 deg | 66.3 deg | 63.6 deg | 69.5 deg | 67.8 deg | 69.5 deg |
-| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 67.6 deg | 81.7 deg | 79.2 deg | 64.7 deg | 67.6 deg | 64.7 deg |
-| LDO loop gain at 50 kHz, pump load (ldo_loop, project row) | at least 32 dB | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
-| LDO output, nominal (ldo_dc) | 2.156 to 2.244 V | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
-| clock gap at clkgen (clockgen) | at least 2 ns | 4.47 ns | 3.88 ns | 4.48 ns | 3.78 ns | 4.47 ns | 3.78 ns |
-| clock gap at the switch gates (clockgen, project row) | at least 2 ns | 4.05 ns | 3.50 ns | 4.01 ns | 3.44 ns | 4.05 ns | 3.44 ns |
+| row | limit | view | ss_cold_3v6 | ff_hot_3v0 | ss_hot_3v0_low_rc | ff_cold_3v6_high_rc | ss_cold_3v6_en1v62 | ff_cold_3v6_high_rc_en1v62 |
+|---|---|---|---|---|---|---|---|---|
+| VPOS (pump) | at least 3.9 V | extracted | 4.174 V | 4.156 V | 4.126 V | 4.197 V | | |
+| VNEG (pump) | at most -1.8 V | extracted | -1.982 V | -1.967 V | -1.939 V | -2.005 V | | |
+| efficiency from VIN (pump) | at least 55% | extracted | 57.9% | 55.8% | 56.6% | 57.2% | | |
+| VPOS ripple (pump) | at most 100 mV | extracted | 78.1 mV | 78.7 mV | 87.4 mV | 70.7 mV | | |
+| rejection at 50 kHz (pump) | at least 22 dB | extracted | 31.4 dB | 27.1 dB | 29.1 dB | 29.7 dB | | |
+| VPOS at 100 uA (pump, stretch) | at least 3.9 V | extracted | 4.004 V | 3.977 V | 3.917 V | 4.049 V | | |
+| start-up margin (startup) | at least 0 mV | extracted | 182 mV | 167 mV | 139 mV | 205 mV | | |
+| start-up margin, 1.62 V logic (startup) | at least 0 mV | extracted | 182 mV | 167 mV | 139 mV | 205 mV | | |
+| start-up time to 90% (startup, stretch) | at most 30 us | extracted | 3.59 us | 3.43 us | 3.76 us | 3.26 us | | |
+| junction forward bias (startup, project row) | at most 400 mV | extracted | 207 mV | 250 mV | 303 mV | 218 mV | | |
+| restart margin, worst of three cases (restart, project row) | at least 0 mV | schematic | 210 mV | 197 mV | 171 mV | 231 mV | 210 mV | 231 mV |
+| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | schematic | 67.8 deg | 66.3 deg | 63.6 deg | 69.5 deg | 67.8 deg | 69.5 deg |
+| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | schematic | 67.6 deg | 81.7 deg | 79.2 deg | 64.7 deg | 67.6 deg | 64.7 deg |
+| LDO loop gain at 50 kHz, pump load (ldo_loop, project row) | at least 32 dB | schematic | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
+| LDO output, nominal (ldo_dc) | 2.156 to 2.244 V | schematic | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
+| clock gap at clkgen (clockgen) | at least 2 ns | schematic | 4.47 ns | 3.88 ns | 4.48 ns | 3.78 ns | 4.47 ns | 3.78 ns |
+| clock gap at the switch gates (clockgen, project row) | at least 2 ns | schematic | 4.05 ns | 3.50 ns | 4.01 ns | 3.44 ns | 4.05 ns | 3.44 ns |
+
+The efficiency row keeps 0.8 points at ff_hot_3v0, the least of any crossing, which matches the 0.74 points at the locked ff_hot corner. The restart and clockgen benches were not run on the drawn core at the crossings.
 
 The restart bench prints more than its margin. Its three cases are power-up with VDD ramping from 0 in 10 us and EN high (case 0), and EN low for 1 us (case 1) or 20 us (case 2) with VPOS and VNEG preset to 4.2 V and -2.0 V and loaded by 50 uA. The peak pump current is the largest mean of the VIN-to-pump current over one pump cycle (333 ns) from the EN fall, or from the start at power-up. The lowest VIN is taken after VIN first reaches 2.0 V following the EN rise.
 
@@ -65,5 +67,5 @@ A lowest VIN of 2.000 V means that VIN never fell back below 2.0 V once it had r
 
 ## Misses
 
-- The junction forward bias exceeds its 400 mV project limit at every crossing. On the slow and fast hot 3.0 V crossings the largest term is VNEG above B in the first inversions (532 mV at ss_hot_3v0_low_rc and 476 mV at ff_hot_3v0, both 0.76 us after EN rises), which S3's strength against S6 sets. On the cold 3.6 V crossings it is T above VHI in steady state (424 mV at ss_cold_3v6, 416 mV at ff_cold_3v6_high_rc), where B above VIN also reaches 397 to 403 mV. Both belong to the pump core, which is being drawn, so the row stays in `signoff/pending` with these figures.
+- In the first run the junction forward bias exceeded its 400 mV project limit at every crossing: 424, 476, 532 and 416 mV at ss_cold_3v6, ff_hot_3v0, ss_hot_3v0_low_rc and ff_cold_3v6_high_rc. On the hot 3.0 V crossings the largest term was VNEG above B in the first inversions (0.76 us after EN rises), and on the cold 3.6 V crossings T above VHI in steady state, with B above VIN at 397 to 403 mV. That schematic had lost the capacitance of T and B with the wire-load estimates, so the plates floated on junction capacitance alone through the gaps (design notes, Pump core). On the drawn core the same bench gives 207 to 303 mV, and the row is met at every crossing.
 - The LDO phase margin at 1 mA was 42.6 deg at ff_cold_3v6_high_rc in the first crossing run, against 45 deg, with unity gain at 7.2 MHz close to the pole that the nulling resistor forms with the pass gate. The nulling resistor went from 44 to 30 kOhm and the Miller capacitor from 4.45 to 4.26 pF (design notes, LDO). The LDO rows above come from the rerun of ldo_loop after that change (`signoff sim crossings/agapump_crossings.toml ldo_loop --corner NAME --samples 0 --schematic -j 1 --at iload=I`), and the worst margins are now 63.6 deg at 10 uA and 64.7 deg at 1 mA. The 1.62 V EN columns repeat their parent crossings for ldo_loop, because its deck holds the enable at VDD and does not use vdig.
