@@ -1,51 +1,149 @@
 Plan review
 ===========
 
-The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. Each finding below is carried with its covering test or run and the result of that run at the typical corner. Findings R6 to R14 belong to the second stage of the design, and the table lists them only where this stage already touches them. C1 and C2 come from a second reading of the plan.
+The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, and D1 to D6 from a reading of the first landed circuit. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
-Results are from the schematic (no layout exists yet). The run that made each figure is named beside it. Corner figures come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 5980e49.
+Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-off run of ``.ci/run`` on a clean clone of commit d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 28 8 10 24 24
 
    * - id
      - failing case
      - severity
+     - status
      - fix
-     - covering test and result at tt
+     - covering test and result
    * - R1
      - In the first boosts VPOS is still low, so T rises above VHI and the p+ drains of S1 and S2 forward-bias into their n-well, a vertical PNP to substrate.
      - high
-     - VHI is the largest of VIN, VPOS and T (well_select with a third input on T), and S2 closes before S5 inside P2. The selector alone left T 1.05 V above VHI in the first boosts, so a link PMOS on S2's gate ties VHI to T in every P2, and the 50 pF VHI reservoir returns to VIN so that VHI rises with VIN.
-     - startup bench junction_fwd_mv (T, VPOS or VIN above VHI, VNEG above B), project row junction_forward (at most 400 mV): 1046 mV in the first cut (``signoff sim signoff/agapump.toml startup --corner tt``), now 218 mV at tt, 187 mV at ss_cold and 264 mV at ff_hot (``.ci/run``).
+     - fixed
+     - VHI is the largest of VIN, VPOS and T (well_select with a third input on T), and S2 closes before S5 inside P2. A link PMOS on S2's gate ties VHI to T in every P2, and the 50 pF VHI reservoir returns to VIN so that VHI rises with VIN.
+     - startup bench, junction_fwd_mv, project row junction_forward (at most 400 mV): 219 mV / 194 mV / 311 mV. The first cut gave 1046 mV at tt.
    * - R2
      - Each charge and boost phase draws about 17 pC from VIN within 83 ns, faster than the LDO loop, so C_LDO alone holds the droop.
      - medium
+     - fixed
      - C_LDO is 400 pF and the droop is counted in the VPOS and VNEG budgets.
-     - pump bench, vin_droop_mv (mean less minimum of VIN): 23.5 mV at 50 uA with the first-cut core (``signoff sim signoff/agapump.toml pump --corner tt``), 23.7 mV with the present core.
+     - pump bench, vin_droop_mv: 20.4 mV at tt (``signoff sim signoff/agapump.toml pump --corner tt``, extracted core), 18.2 mV at ss_cold.
    * - R3
      - At slow switches, low capacitors and 85 C, VNEG keeps only about 70 mV of margin.
      - high
-     - Cf is sized for VNEG at that corner by the sizing script, and may grow to 150 pF.
-     - ``tests/test_sizing.py::test_worst_case_vneg_budget`` reproduces -1.87 V, passed. ``python3 -m sizing.size`` at ss, low capacitors, 85 C predicts -1.862 V with 120 pF. Pump bench VNEG: -1.984 V at tt, -2.006 V at ss_cold, -1.957 V at ff_hot (``.ci/run``). The crossing run at slow transistors with low capacitors and 85 C is not made yet.
+     - fixed
+     - Cf is sized for VNEG at that corner by the sizing script (120 pF, 79 units).
+     - ``tests/test_sizing.py::test_worst_case_vneg_budget``, passed. Pump bench VNEG -1.976 V / -1.998 V / -1.949 V. Crossing ss_hot_3v0_low_rc (slow, 85 C, 3.0 V, low passives, extracted core): -1.939 V.
    * - R4
      - The bottom plate of Cf couples to substrate and costs efficiency every cycle.
      - medium
-     - The schematic carries the bottom-plate capacitor on B. The kit's Magic tech file gives metal3 to substrate 12.37 aF/um2, so 0.74 pF under 60000 um2 rather than the 1.8 pF first estimated.
-     - pump bench efficiency_pct with the 0.74 pF present: 61.8% at tt, 60.6% at ff_hot (``.ci/run``). A design-deck run of the first-cut core with 1.8 pF gave 60.7%, against 64.6% with 0.74 pF.
+     - fixed
+     - The schematic carried 0.74 pF on B until the core was drawn. The drawn core keeps nothing under Cf but substrate and carries 980 fF from B to VSS in its extraction.
+     - pump bench efficiency_pct on the extracted core: 57.0% / 57.9% / 55.7%.
    * - R5
      - VPOS follows 2 VIN, so the rejection row needs 28 dB of LDO rejection at 50 kHz under the pump's pulses.
      - high
+     - fixed
      - The LDO's unity gain is at least 1.5 MHz at 1 mA, and rejection is taken from the whole pump bench.
-     - ldo_loop ugf_mhz 5.93 at 1 mA and 2.49 at 10 uA; loop_gain_50k_db 34.6 (``signoff sim signoff/agapump.toml ldo_loop --corner tt --at iload=1m``). Pump bench rejection_db 28.9 dB at tt, 27.5 dB at ss_cold, 30.1 dB at ff_hot (``.ci/run``).
+     - ldo_loop ugf_mhz at 1 mA: 4.05 at tt, 3.87 at ss_cold, 4.09 at ff_hot (``signoff sim signoff/agapump.toml ldo_loop --corner X --at iload=1m``). Pump bench rejection_db 29.4 dB / 28.0 dB / 30.6 dB.
+   * - R6
+     - When the clock starts, Cf, Cpos and Cneg are empty and the first boosts could collapse VIN, so that clkgen and the shifters lose their logic levels.
+     - high
+     - not needed
+     - The power-good hold and the limited first cycles of the plan are not built. In the restart bench VIN never falls more than 51 mV below 2.0 V once it has reached it, at any corner or crossing, and the pump starts from VIN's ramp because the LDO's Miller capacitor limits its slew.
+     - restart bench, power-up with VDD ramping from 0 in 10 us and EN high (case 0): lowest VIN after 2.0 V of 1.997, 1.963 and 2.000 V at tt, ss_cold and ff_hot, and 1.949 V at the worst crossing (``signoff sim signoff/agapump.toml restart --corner X --at case=0``, schematic core). Project row restart: 176 mV / 198 mV / 149 mV.
+   * - R7
+     - Re-enabling with the outputs still charged could hang the pump, since VHI sits at VPOS while VIN ramps from 0.
+     - high
+     - not needed
+     - The EN-low discharge of the plan is not built. With VPOS at 4.2 V and VNEG at -2.0 V and both loaded, the shifters switch as VIN restarts, and VPOS is back at 4.0 V 2 us after EN rises. The cycle-mean draw from VIN peaks at 0.53 to 1.62 mA, the recharge of the outputs, with no sign of the 2.5 mA crowbar of the finding.
+     - restart bench, EN low for 1 us (case 1) and 20 us (case 2), every corner: project row restart (margin at least 0 mV) 176 mV / 198 mV / 149 mV over the three cases. Cycle-mean peak current in case 2 of 1.40, 1.36 and 1.42 mA at tt, ss_cold and ff_hot (schematic core).
+   * - R8
+     - At a ground start B falls below VNEG in the first inversions and S4 conducts.
+     - high
+     - replaced by C2
+     - The p-well selector of the finding is not built. S3 is halved to 20 um instead (C2), so that B stays within the junction bound.
+     - startup junction_fwd_mv, the VNEG above B term included: 219 mV / 194 mV / 311 mV. Crossing ss_hot_3v0_low_rc: 303 mV (extracted core).
+   * - R9
+     - Gate charge drawn from VPOS and VNEG is missing from the budgets.
+     - medium
+     - fixed
+     - The sizing script counts the gate and shifter charge in each rail's load (I = 50 uA + Qg f/2), about 69 uA on VPOS and 63 uA on VNEG. The drawn 6 MHz departs from the ripple bound that this gives (at least 7.8 MHz), because the VHI reservoir carries the gate edges between boosts, and the script prints that departure with its reason. The pump bench shows the ripple within its row.
+     - ``python3 -m sizing.size`` and ``tests/test_sizing.py`` (gate-charge cases), passed. Pump bench ripple_mv 78.3 mV / 69.8 mV / 88.9 mV.
+   * - R10
+     - The gap is measured at clkgen, but the drivers' skew could still overlap two switches.
+     - high
+     - fixed
+     - S3 and S5 are driven through VIN-to-VIN copies of lvlshift_pos, so every switch sees the same driver delay. The clockgen bench measures the gap at the switch gates for every conflicting pair, with VNEG at its final value and at 0 V.
+     - project rows gap_switch_mismatch (20 samples, VNEG final): 3.34 to 3.44 ns / 3.99 to 4.12 ns / 2.85 to 2.92 ns, and gap_switch_vneg_ground (VNEG from 0 V): 3.37 ns / 4.01 ns / 2.87 ns.
+   * - R11
+     - Two VNEG shifters cannot drive three VNEG-domain gates.
+     - medium
+     - fixed
+     - S5 is driven 0/VIN from a VIN-domain driver (a VIN-to-VIN copy of lvlshift_pos), and lvlshift_neg drives S4 and S6.
+     - LVS of pump_core in ``signoff run signoff/pump_core.toml``: match. clockgen probes G4, G5 and G6.
+   * - R12
+     - An asynchronous toggle reset lets EN falling inside P2 skip the gap.
+     - high
+     - fixed
+     - EN low forces P1 through the NOR loop's inputs, and the toggle is reset only while P1 is asserted.
+     - clockgen bench, EN falling inside a P2 and inside a P3: clock_gap_mismatch 4.13 to 4.24 ns / 4.81 to 4.96 ns / 3.61 to 3.69 ns, and the switch-gate rows above, which include those events.
+   * - R13
+     - The rejection budget sits at zero margin unless the LDO keeps its loop gain at 50 kHz under the pump's load.
+     - high
+     - fixed
+     - The LDO keeps a loop gain of at least 32 dB at 50 kHz at the pump's mean draw. The bleed alone cannot hold the output pole above unity gain at 10 uA, so the nulling zero sits near that pole.
+     - ldo_loop at 245 uA with the charge-phase load, project row ldo_loop_gain_pump (at least 32 dB): 35.0 dB / 33.7 dB / 36.2 dB, 32.7 dB at the ff_hot_3v0 crossing. Pump rejection_db 29.4 dB / 28.0 dB / 30.6 dB, 27.1 dB at that crossing.
+   * - R14
+     - A whole run does not fit in 30 minutes.
+     - medium
+     - open and listed
+     - The 100 uA case stops after 20 us, startup ends at 35 us, the restart cases at 30 us after their event, and the planted faults aim at short checks (ldo_loop and LVS).
+     - per-bench times of the CI run: the whole run of .ci/run took 30.7 min on 8 cores (agapump spec 26.6 min, pump_core 2 min); in the agapump run pump took 9.2 min for its longest run, startup 6.1, restart 5.8, idle 3.0, clockgen 1.5 for each of 63 runs, ldo_loop and ldo_dc under 0.1 min each.
    * - C1
-     - EN is 1.62 to 1.98 V logic but must enable the LDO from VDD. A VDD inverter trips near VDD/2, so at VDD 3.6 V with EN at 1.62 V the pump never starts, and the locked corners never pair those two.
+     - EN is 1.62 to 1.98 V logic but must enable the LDO from VDD, and the locked corners never pair a 3.6 V supply with 1.62 V logic.
      - high
-     - en_receiver is a ratioed VDD-domain inverter whose threshold lies between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V (design deck of the LDO).
-     - project row function_en_1v62: startup bench at ff_hot with vdig = 1.62 V, margin 157 mV (``.ci/run``).
+     - fixed
+     - en_receiver is a ratioed VDD-domain inverter that trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V.
+     - project rows function_en_1v62 (ff_hot, vdig 1.62 V): 149 mV, and function_en_1v62_slow (ss_cold, vdd 3.6 V, vdig 1.62 V): 200 mV.
    * - C2
-     - At a ground start, closing S2 before S5 lets Cf push B below ground, forward-biasing the isolated p-well junction before a passive selector can follow.
+     - At a ground start, closing S2 before S5 lets Cf push B below ground before a passive selector can follow.
      - high
-     - S3 is halved to 20 um, so in the first inversions B sits below VNEG only by S3's saturation current times S6's resistance. The precharge of VPOS during a power-good hold is not needed for this bound and is not built, because the power-good comparator (R6) is not built yet.
-     - startup bench, the VNEG - B term of junction_fwd_mv: 0.22 V at tt and 0.26 V at ff_hot in the startup bench of the pump core's design work, against 0.39 V before. Project row junction_forward holds the whole figure: 218, 187 and 264 mV at tt, ss_cold and ff_hot (``.ci/run``).
+     - fixed
+     - S3 is halved to 20 um, so B sits below VNEG only by S3's saturation current times S6's resistance in the first inversions.
+     - startup junction_fwd_mv: 219 mV / 194 mV / 311 mV.
+   * - D1
+     - The review table and the pending list understated the open work, R8's replacement was not recorded, and gate charge was missing from the sizing load.
+     - medium
+     - fixed
+     - Every R, C and D finding has a row here. The sizing counts gate charge, and the drawn widths are the script's or carry their reason in its output.
+     - this table, ``signoff/pending`` and ``python3 -m sizing.size``.
+   * - D2
+     - junction_forward missed B above VIN and T below VSS, which forward-bias at each P2 and P3 end.
+     - medium
+     - fixed
+     - The measurement counts both, with its row text and tests.
+     - ``tests/test_measure.py`` junction cases, passed. junction_forward 219 mV / 194 mV / 311 mV on the extracted core. The schematic without wire loads read 407.5, 423.2 and 499.2 mV, because T and B then floated on junction capacitance alone (design notes).
+   * - D3
+     - The 1.62 V logic row sat at the corner where the EN receiver trips lowest.
+     - medium
+     - fixed
+     - The row also holds at ss_cold with vdd = 3.6 V and vdig = 1.62 V.
+     - project row function_en_1v62_slow: 200 mV.
+   * - D4
+     - The LDO loop bench loaded the regulator with an ideal 120 pF and 150 Ohm.
+     - low
+     - fixed
+     - The charge-phase load is Cf as the kit's MIM (79 units of 30 x 25 um) and the pump_switches cell held in its P1 state.
+     - ldo_phase_margin at 10 uA and 1 mA: 67.5 / 75.2 deg / 70.0 / 75.0 deg / 64.9 / 75.7 deg.
+   * - D5
+     - The deep n-well junction was dropped after it showed a false 358 uA.
+     - medium
+     - fixed
+     - The kit's pw2dn subcircuit takes the instance's own area and perimeter, and the xschem symbol's template carries 1e12 um2 until it is set, a junction large enough for the false current (design notes). Magic extracts that junction as 105 fF between VIN and VNEG and no diode.
+     - pump bench vneg -1.976 V / -1.998 V / -1.949 V and efficiency 57.0% / 57.9% / 55.7% on the extracted core.
+   * - D6
+     - The gap was measured only at the clock generator.
+     - high
+     - fixed
+     - gap_switch_min_ns, as in R10.
+     - project row gap_switch_mismatch, 20 samples at every corner: 3.34 to 3.44 ns / 3.99 to 4.12 ns / 2.85 to 2.92 ns.

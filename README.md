@@ -31,27 +31,36 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-Every figure below is from the transistor schematic (no block is drawn yet), made by the whole sign-off run of `.ci/run` on a clean clone of commit 5980e49 (`signoff run signoff/agapump.toml`, figures in `build/signoff/agapump/spec/values.csv`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit d21d2f3 (`signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| VPOS at 50 uA | at least 3.9 V | 4.171 V | 4.191 V | 4.146 V | pump |
-| VNEG at 50 uA | at most -1.8 V | -1.984 V | -2.006 V | -1.957 V | pump |
-| efficiency from VIN | at least 55% | 61.8% | 62.7% | 60.6% | pump |
-| VPOS ripple | at most 100 mV | 74.9 mV | 66.9 mV | 84.8 mV | pump |
-| supply rejection at 50 kHz | at least 22 dB | 28.9 dB | 27.5 dB | 30.1 dB | pump |
-| VPOS at 100 uA (stretch) | at least 3.9 V | 3.992 V | 4.026 V | 3.949 V | pump |
-| start-up margin from ground | at least 0 mV | 184 mV | 206 mV | 157 mV | startup |
-| start-up time to 90% (stretch) | at most 30 us | 3.4 us | 4.1 us | 2.9 us | startup |
-| start-up junction forward bias | at most 400 mV | 218 mV | 187 mV | 264 mV | startup |
-| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | | 157 mV | startup |
-| LDO phase margin at 10 uA | at least 45 deg | 72.3 deg | 72.6 deg | 72.3 deg | ldo_loop |
-| LDO phase margin at 1 mA | at least 45 deg | 58.9 deg | 55.1 deg | 64.5 deg | ldo_loop |
-| LDO output, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc |
-| smallest clock gap, 20 samples | at least 2 ns | 4.06 ns | 4.74 ns | 3.54 ns | clockgen |
-| supply current, outputs unloaded | at most 400 uA | 292 uA | | | idle |
+| row | limit | tt | ss_cold | ff_hot | bench | view |
+|---|---|---|---|---|---|---|
+| VPOS at 50 uA | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | pump | extracted core |
+| VNEG at 50 uA | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | pump | extracted core |
+| efficiency from VIN | at least 55% | 57.0% | 57.9% | 55.7% | pump | extracted core |
+| VPOS ripple | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | pump | extracted core |
+| supply rejection at 50 kHz | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | pump | extracted core |
+| VPOS at 100 uA (stretch) | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | pump | extracted core |
+| start-up margin from ground | at least 0 mV | 176 mV | 198 mV | 149 mV | startup | extracted core |
+| start-up time to 90% (stretch) | at most 30 us | 3.43 us | 4.10 us | 2.93 us | startup | extracted core |
+| start-up junction forward bias | at most 400 mV | 219 mV | 194 mV | 311 mV | startup | extracted core |
+| start-up with 1.62 V logic | at least 0 mV |  |  | 149 mV | startup | extracted core |
+| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | 200 mV | | startup | extracted core |
+| restart margin, three cases | at least 0 mV | 176 mV | 198 mV | 149 mV | restart | extracted core |
+| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | ldo_loop | schematic |
+| LDO loop gain at 50 kHz, 245 uA | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
+| LDO output, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc | schematic |
+| clock gap, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | clockgen | schematic clock generator, extracted core as load |
+| switch-gate gap, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | clockgen | extracted core |
+| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | clockgen | extracted core |
+| supply current, outputs unloaded | at most 400 uA | 312 uA | | | idle | extracted core |
+| core VNEG, core bench alone | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | pump_core | extracted core |
 
-The model agreement row has no figure yet, because the real-number model is not built. It stands in `signoff/pending` with every part not built yet.
+The drawn core takes 212,580 um2 with 10,575 fF of extracted wiring capacitance, of which about 7.6 pF is metal4 over metal3 inside the MIM units that Magic most likely counts beside the MIM devices (design notes). DRC (KLayout and Magic) finds no error, and netgen's LVS matches. Both planted faults are caught in the same run: the LDO's nulling resistor at a tenth of its length fails ldo_phase_margin (30.7 deg at 10 uA at tt), and an open S6 gate in the layout script fails LVS.
+
+The efficiency row is the tightest, with 0.7 points to spare at ff_hot. The crossings outside CI are recorded in `doc/crossings.md`, and every finding of the plan review in `doc/design_review.rst`.
+
+The model agreement row has no figure yet, because the real-number model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, the planted fault that moves a model figure, and the datasheet.
 
 ## Tools
 
