@@ -50,7 +50,7 @@ Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-o
      - high
      - not needed
      - The power-good hold and the limited first cycles of the plan are not built. In the restart bench VIN never falls more than 51 mV below 2.0 V once it has reached it, at any corner or crossing, and the pump starts from VIN's ramp because the LDO's Miller capacitor limits its slew.
-     - restart bench, power-up with VDD ramping from 0 in 10 us and EN high (case 0): lowest VIN after 2.0 V of 1.997, 1.963 and 2.000 V at tt, ss_cold and ff_hot, and 1.949 V at the worst crossing (``signoff sim signoff/agapump.toml restart --corner X --at case=0``, schematic core). Project row restart: 176 mV / 198 mV / 149 mV.
+     - restart bench, power-up with VDD ramping from 0 in 10 us and EN high (case 0): lowest VIN after 2.0 V of 1.997, 1.963 and 2.000 V at tt, ss_cold and ff_hot, and 1.949 V at the worst crossing (``signoff sim signoff/agapump.toml restart --corner X --at case=0``, schematic core). On the drawn core the crossings give at least 1.947 V (``doc/crossings.md``). Project row restart: 176 mV / 198 mV / 149 mV.
    * - R7
      - Re-enabling with the outputs still charged could hang the pump, since VHI sits at VPOS while VIN ramps from 0.
      - high

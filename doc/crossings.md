@@ -23,7 +23,7 @@ signoff sim crossings/agapump_crossings.toml BENCH --corner NAME --samples 0 -j 
 
 The start-up bench also gets `--at vdd=V --at vdig=1.62[,1.98]` with the crossing's own supply. Without it, `--corner` moves the row that sets vdd = 3.6 onto the 3.0 V crossings too. `--samples 0` runs each bench once without mismatch, so `crossings/agapump_crossings.toml` holds the LDO output and clock-gap limits on the nominal run. signoff exits non-zero when a row is missed, and the script reports that as a failed command.
 
-The crossings were run twice. The first run (every bench) took the pump core's schematic with `--schematic`, after its wire-load estimates and bottom-plate capacitor had left it and before the drawn core existed. The second run (`python3 crossings/run.py --bench pump --bench startup -j 8`) took the drawn core, extracted for capacitance as in the sign-off configuration, and gives the pump and start-up figures below. The restart, clockgen and LDO figures are from the first run. The LDO benches do not contain the pump core, and the ldo_loop figures come from a rerun after the LDO change noted under Misses. Its loop gain at the pump's mean draw was taken at 226 uA there; at 245 uA, the draw of the extracted core, it reads the same to 0.01 dB at every crossing (`signoff sim crossings/agapump_crossings.toml ldo_loop --corner NAME --samples 0 -j 1 --at iload=1m`).
+The crossings were run three times. The first run (every bench) took the pump core's schematic with `--schematic`, after its wire-load estimates and bottom-plate capacitor had left it and before the drawn core existed. The second run (`python3 crossings/run.py --bench pump --bench startup -j 8`) took the drawn core, extracted for capacitance as in the sign-off configuration, and gives the pump and start-up figures below. A third run on the drawn core (`python3 crossings/run.py --bench restart --bench clockgen -j 8`) gives the restart and clockgen figures. The LDO figures are from the first run. The LDO benches do not contain the pump core, and the ldo_loop figures come from a rerun after the LDO change noted under Misses. Its loop gain at the pump's mean draw was taken at 226 uA there; at 245 uA, the draw of the extracted core, it reads the same to 0.01 dB at every crossing (`signoff sim crossings/agapump_crossings.toml ldo_loop --corner NAME --samples 0 -j 1 --at iload=1m`).
 
 ## Results
 
@@ -41,27 +41,29 @@ Figures at 50 uA on each rail unless the row says otherwise. A miss is marked **
 | start-up margin, 1.62 V logic (startup) | at least 0 mV | extracted | 182 mV | 167 mV | 139 mV | 205 mV | | |
 | start-up time to 90% (startup, stretch) | at most 30 us | extracted | 3.59 us | 3.43 us | 3.76 us | 3.26 us | | |
 | junction forward bias (startup, project row) | at most 400 mV | extracted | 207 mV | 250 mV | 303 mV | 218 mV | | |
-| restart margin, worst of three cases (restart, project row) | at least 0 mV | schematic | 210 mV | 197 mV | 171 mV | 231 mV | 210 mV | 231 mV |
+| restart margin, worst of three cases (restart, project row) | at least 0 mV | extracted | 182 mV | 167 mV | 139 mV | 205 mV | 182 mV | 205 mV |
 | LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | schematic | 67.8 deg | 66.3 deg | 63.6 deg | 69.5 deg | 67.8 deg | 69.5 deg |
 | LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | schematic | 67.6 deg | 81.7 deg | 79.2 deg | 64.7 deg | 67.6 deg | 64.7 deg |
 | LDO loop gain at 50 kHz, pump load (ldo_loop, project row) | at least 32 dB | schematic | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
 | LDO output, nominal (ldo_dc) | 2.156 to 2.244 V | schematic | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
-| clock gap at clkgen (clockgen) | at least 2 ns | schematic | 4.47 ns | 3.88 ns | 4.48 ns | 3.78 ns | 4.47 ns | 3.78 ns |
-| clock gap at the switch gates (clockgen, project row) | at least 2 ns | schematic | 4.05 ns | 3.50 ns | 4.01 ns | 3.44 ns | 4.05 ns | 3.44 ns |
+| clock gap at clkgen (clockgen) | at least 2 ns | extracted | 4.53 ns | 3.95 ns | 4.56 ns | 3.83 ns | 4.53 ns | 3.83 ns |
+| clock gap at the switch gates, VNEG final and from 0 V (clockgen, project rows) | at least 2 ns | extracted | 3.67 ns | 3.15 ns | 3.57 ns | 3.14 ns | 3.67 ns | 3.14 ns |
 
-The efficiency row keeps 0.8 points at ff_hot_3v0, the least of any crossing, which matches the 0.74 points at the locked ff_hot corner. The restart and clockgen benches were not run on the drawn core at the crossings.
+The efficiency row keeps 0.8 points at ff_hot_3v0, the least of any crossing, which matches the 0.74 points at the locked ff_hot corner. The clock gap at clkgen is the nominal run with VNEG at its final value, and the switch-gate gap is the smaller of the runs with VNEG final and from 0 V.
 
 The restart bench prints more than its margin. Its three cases are power-up with VDD ramping from 0 in 10 us and EN high (case 0), and EN low for 1 us (case 1) or 20 us (case 2) with VPOS and VNEG preset to 4.2 V and -2.0 V and loaded by 50 uA. The peak pump current is the largest mean of the VIN-to-pump current over one pump cycle (333 ns) from the EN fall, or from the start at power-up. The lowest VIN is taken after VIN first reaches 2.0 V following the EN rise.
 
-| restart figure | case | ss_cold_3v6 | ff_hot_3v0 | ss_hot_3v0_low_rc | ff_cold_3v6_high_rc | ss_cold_3v6_en1v62 | ff_cold_3v6_high_rc_en1v62 |
+| restart figure (extracted) | case | ss_cold_3v6 | ff_hot_3v0 | ss_hot_3v0_low_rc | ff_cold_3v6_high_rc | ss_cold_3v6_en1v62 | ff_cold_3v6_high_rc_en1v62 |
 |---|---|---|---|---|---|---|---|
-| margin | 0, 1, 2 | 210 mV | 197 mV | 171 mV | 231 mV | 210 mV | 231 mV |
-| peak pump current, cycle mean | 0 | 1.16 mA | 0.91 mA | 0.85 mA | 1.25 mA | 1.16 mA | 1.25 mA |
-| | 1 | 0.55 mA | 0.51 mA | 0.54 mA | 0.58 mA | 0.55 mA | 0.58 mA |
-| | 2 | 1.38 mA | 1.40 mA | 1.22 mA | 1.62 mA | 1.38 mA | 1.62 mA |
-| lowest VIN after 2.0 V | 0 | 2.000 V | 1.957 V | 1.949 V | 2.000 V | 2.000 V | 2.000 V |
-| | 1 | 2.000 V | 2.000 V | 2.000 V | 2.000 V | 2.000 V | 2.000 V |
-| | 2 | 1.987 V | 1.958 V | 1.973 V | 2.000 V | 1.988 V | 2.000 V |
+| margin | 0, 1, 2 | 182 mV | 167 mV | 139 mV | 205 mV | 182 mV | 205 mV |
+| peak pump current, cycle mean | 0 | 1.20 mA | 0.95 mA | 0.89 mA | 1.29 mA | 1.20 mA | 1.29 mA |
+| | 1 | 0.71 mA | 0.63 mA | 0.58 mA | 0.66 mA | 0.71 mA | 0.66 mA |
+| | 2 | 1.45 mA | 1.49 mA | 1.29 mA | 1.72 mA | 1.45 mA | 1.72 mA |
+| lowest VIN after 2.0 V | 0 | 2.000 V | 1.955 V | 1.947 V | 2.000 V | 2.000 V | 2.000 V |
+| | 1 | 2.000 V | 1.998 V | 2.000 V | 2.000 V | 2.000 V | 2.000 V |
+| | 2 | 2.000 V | 1.980 V | 1.994 V | 1.995 V | 2.000 V | 1.995 V |
+
+The schematic core of the first run gave margins of 171 to 231 mV, cycle-mean peaks of 0.51 to 1.62 mA and a lowest VIN of 1.949 V. The instantaneous draw of the drawn core peaks at 8.1 to 12.1 mA, one phase's charge pulse.
 
 A lowest VIN of 2.000 V means that VIN never fell back below 2.0 V once it had reached it.
 
