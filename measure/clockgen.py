@@ -83,18 +83,6 @@ def switch_drive(columns):
     return {switch: np.max([drive[gate] for gate in gates], axis=0) for switch, gates in SWITCHES.items()}
 
 
-def pair_gaps(on_times, first, second, after):
-    """Gaps between two switches in both orders: each turn-on after the given time less the latest turn-off of the
-    other switch among its turn-ons before it. An overlap gives a negative gap."""
-    found = []
-    for own, other in ((first, second), (second, first)):
-        for rise, _ in on_times[own]:
-            earlier = [fall for other_rise, fall in on_times[other] if other_rise < rise]
-            if rise >= after and earlier:
-                found.append(rise - max(earlier))
-    return found
-
-
 def switch_gaps(path, after):
     """Smallest gap of each conflicting pair (s1/s2 and so on), in seconds, from turn-ons after the given time."""
     time, columns = read(path, (*RAILS, *GATES))
@@ -112,7 +100,7 @@ def switch_gaps(path, after):
 
     found = {}
     for first, second in CONFLICTS:
-        gaps_found = pair_gaps(on_times, first, second, after)
+        gaps_found = gaps({first: on_times[first], second: on_times[second]}, after)
         if not gaps_found:
             raise MeasureError(f"{path}: {first} and {second} never turn on one after the other")
         found[f"{first}/{second}"] = min(gaps_found)

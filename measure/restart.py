@@ -1,7 +1,7 @@
 import numpy as np
 
-from .startup import VNEG_MAX, VPOS_MIN
-from .waveform import MeasureError, command, crossings, mean, read
+from .startup import final_rails
+from .waveform import MeasureError, command, crossings, read
 
 COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg")
 VIN_GOOD = 2.0
@@ -50,9 +50,9 @@ def figures(time, columns, tail, period):
     if len(falls) and rises[0] < falls[0]:
         raise MeasureError("EN rises before it falls")
 
-    final = {rail: mean(time, columns[rail], time[-1] - tail, time[-1]) for rail in ("vpos", "vneg")}
+    final, margin = final_rails(time, columns, tail)
     return {
-        "margin_mv": 1e3 * min(final["vpos"] - VPOS_MIN, VNEG_MAX - final["vneg"]),
+        "margin_mv": margin,
         "iin_peak_ma": 1e3 * cycle_mean_peak(time, columns["iin"], stress_from, period),
         "iin_max_ma": 1e3 * columns["iin"][time >= stress_from].max(),
         "vin_min_mv": 1e3 * lowest_after_good(time, columns["vin"], restart_at),

@@ -26,14 +26,20 @@ def junction_forward_v(columns):
     return max(n_well, s5_well, p_well, substrate)
 
 
+def final_rails(time, columns, tail):
+    """Mean VPOS and VNEG over the last tail seconds, and the margin in mV of the nearer rail to its limit."""
+    final = {rail: mean(time, columns[rail], time[-1] - tail, time[-1]) for rail in ("vpos", "vneg")}
+    return final, 1e3 * min(final["vpos"] - VPOS_MIN, VNEG_MAX - final["vneg"])
+
+
 def figures(time, columns, tail):
     enable = crossings(time, columns["en"], 0.5 * columns["en"].max(), rising=True)
     if len(enable) != 1:
         raise MeasureError(f"EN rises {len(enable)} times, expected once")
-    final = {rail: mean(time, columns[rail], time[-1] - tail, time[-1]) for rail in ("vpos", "vneg")}
+    final, margin = final_rails(time, columns, tail)
     done = max(settled_after(time, columns[rail], final[rail]) for rail in final)
     return {
-        "margin_mv": 1e3 * min(final["vpos"] - VPOS_MIN, VNEG_MAX - final["vneg"]),
+        "margin_mv": margin,
         "t90_us": 1e6 * (done - enable[0]),
         "junction_fwd_mv": 1e3 * junction_forward_v(columns),
         "vpos_end": final["vpos"],
