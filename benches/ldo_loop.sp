@@ -64,5 +64,11 @@ meas ac phase_pump find loop_phase at=ugf_pump
 let phase_margin_pump_deg = 180 + phase_pump
 echo "loop_gain_50k_db = $&loop_gain_50k_db"
 echo "phase_margin_pump_deg = $&phase_margin_pump_deg"
+
+* CURVES
+* ac1 holds the loop at {iload}, the current plot the loop at 245 uA
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_loop.txt ac1.loop_db ac1.loop_phase loop_db loop_phase
 .endc
 .end

@@ -1,6 +1,6 @@
 # agapump
 
-agapump is a dual-rail charge pump IP for a SKY130 CMOS image sensor. An LDO regulates a local 2.2 V rail (VIN) from the shared 3.0 to 3.6 V supply. One flying capacitor Cf is charged from VIN, stacked on VIN to feed VPOS (at least 3.9 V, pixel reset boost), charged again, and hung below ground to feed VNEG (at most -1.8 V, transfer-gate off level). The sequence charge, boost, charge, invert repeats every two clock periods, so one capacitor serves both rails. Each rail carries 50 uA into 200 pF.
+agapump is a dual-rail charge pump IP for a SKY130 CMOS image sensor. An LDO regulates a local 2.2 V rail (VIN) from the shared 3.0 to 3.6 V supply. One flying capacitor Cf is charged from VIN, stacked on VIN to feed VPOS (at least 3.9 V, pixel reset boost), charged again, and hung below ground to feed VNEG (at most -1.8 V, transfer-gate off level). The sequence charge, boost, charge, invert repeats every two clock periods, so one capacitor serves both rails. Each rail carries 50 uA into 200 pF. The datasheet, with its electrical characteristics and curves, is `doc/datasheet.md`.
 
 ```
  VDD 3.0-3.6 V                         VHI = max(VIN, VPOS, T)
@@ -68,6 +68,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 It also needs ngspice 45, xschem and Magic with the sky130A PDK under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), and Python 3 with NumPy and pytest (`requirements.txt`). The layout picture is rendered with the `klayout` module of `$PYTHON_EXE`.
 
+agapump contains no synthesised logic. The clock generator, its toggle and the level shifters are transistor circuits simulated in the benches, so there is no RTL and no OpenROAD flow.
+
 ## Use
 
 | command | what it does |
@@ -76,6 +78,7 @@ It also needs ngspice 45, xschem and Magic with the sky130A PDK under `$PDK_ROOT
 | `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.gds` |
 | `make test` | the test command of CI: pytest, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the four crossing corners outside CI (`doc/crossings.md`) |
+| `make curves` | draws the datasheet's start-up and LDO loop curves (`doc/startup.png`, `doc/ldo_loop.png`) with matplotlib from the runs that `make signoff` leaves in `build/signoff/agapump/spec` |
 | `python3 -m sizing.size` | prints the frequency, switch widths, gate-charge loads and predicted rails at typical and at the worst VNEG corner, with the reason for each drawn width that departs from them |
 | `$PYTHON_EXE layout/render.py build/layout/pump_core.gds doc/pump_core_layout.png` | renders the drawn core |
 

@@ -1,0 +1,152 @@
+# agapump datasheet
+
+agapump is a dual-rail charge pump for a SKY130 CMOS image sensor. Its own LDO regulates a 2.2 V rail (VIN) from the shared 3.0 to 3.6 V supply, and one flying capacitor, charged from VIN and then stacked on it or hung below ground on alternate clock periods, makes VPOS (at least 3.9 V, pixel reset boost) and VNEG (at most -1.8 V, transfer-gate off level). Each rail carries 50 uA into 200 pF on chip.
+
+- Both rails from one 120 pF flying capacitor, in the sequence charge, boost, charge, invert at 6 MHz
+- Two-stage Miller-compensated LDO with a PMOS pass device, reference from outside (VREF)
+- Three-phase non-overlapping clock generator with at least 2 ns gaps at the switch gates
+- Break-before-make level shifters that drive each switch gate between its own rails, with the VNEG shifters working before VNEG exists
+- g5v0d10v5 switches, with the NMOS that see VNEG in isolated p-wells over deep n-well
+- Start-up from both rails at ground and restart with the outputs still charged
+- No trimming, so every figure here is untrimmed
+
+agapump contains no synthesised logic. The clock generator, its toggle and the level shifters are transistor circuits and are simulated in every bench that runs the pump, so there is no RTL and no OpenROAD flow.
+
+## Block diagram
+
+```
+ VDD 3.0 to 3.6 V                                  VHI = max(VIN, VPOS, T)
+   |                                                 |
+ +-v--------+  VIN 2.2 V  +--------------+ P1,P2,P3 +-v----------------------------+
+ | ldo      |---+-------->| clkgen       |--------->| pump_core                    |--+--> VPOS
+ | OTA,     |   |         | receivers,   |          | well_select, lvlshift_pos,   |  |
+ | PMOS     | C_LDO       | NOR loop,    |          | lvlshift_neg, S1 to S6,      |  Cpos 200 pF
+ | pass     | 400 pF      | delay chain, |          | Cf 120 pF (T, B), Cvhi 50 pF |
+ +--^----^--+   |         | toggle       |          +------------------------------+--+--> VNEG
+   VREF  EN     +--> VLDO +--^-------^---+                                            |
+         |                   |       |                                             Cneg 200 pF
+         +-------------------+      CLK 6 MHz
+```
+
+The pump core is drawn in Magic and checked by DRC and LVS. The LDO, the clock generator and the three output capacitors (C_LDO, Cpos and Cneg) are SPICE upper levels over xschem leaf cells and are not drawn yet.
+
+## Ports
+
+| port | direction | range | notes |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | shared supply, 50 mV of 50 kHz ripple allowed |
+| VSS | ground | 0 V | substrate |
+| VREF | input | 1.2 V | from the bandgap, no DC load |
+| EN | input | 0 / 1.62 to 1.98 V | high enables the LDO and the pump |
+| CLK | input | 0 / 1.62 to 1.98 V, 6 MHz, 50% duty | pump clock |
+| VPOS | output | at least 3.9 V at 50 uA | 200 pF on chip |
+| VNEG | output | at most -1.8 V at 50 uA | 200 pF on chip |
+| VLDO | output | 2.2 V | the pump's rail, brought out for test |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | notes |
+|---|---|---|---|---|---|
+| supply VDD | 3.0 | 3.3 | 3.6 | V | 50 mV peak of 50 kHz ripple in the pump bench |
+| temperature | -20 | 27 | 85 | C | |
+| EN and CLK high level | 1.62 | 1.8 | 1.98 | V | |
+| EN and CLK low level | | 0 | | V | |
+| CLK frequency | | 6 | | MHz | 50% duty |
+| VREF | | 1.2 | | V | |
+| load on each rail | 0 | 50 | 100 | uA | 100 uA is a stretch row |
+
+The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 85 C, resistors and capacitors low). Every testbench feeds the supply through 1 Ohm, VREF through 10 kOhm, and CLK and EN through 1 kOhm with 1 ns edges.
+
+## Electrical characteristics
+
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core.
+
+| row | condition | limit | tt | ss_cold | ff_hot | view | run |
+|---|---|---|---|---|---|---|---|
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | extracted | .ci/run on a clean clone of d21d2f3 |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | extracted | .ci/run on a clean clone of d21d2f3 |
+| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 57.0% | 57.9% | 55.7% | extracted | .ci/run on a clean clone of d21d2f3 |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | extracted | .ci/run on a clean clone of d21d2f3 |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | extracted | .ci/run on a clean clone of d21d2f3 |
+| vpos_100ua (stretch) | 100 uA on each rail | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | extracted | .ci/run on a clean clone of d21d2f3 |
+| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | | | extracted | .ci/run on a clean clone of d21d2f3 |
+| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
+| function_en_1v62 | as function, 1.62 V logic | at least 0 mV | | | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
+| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV | | 200 mV | | extracted | .ci/run on a clean clone of d21d2f3 |
+| startup_time (stretch) | both rails within 90% after EN rises | at most 30 us | 3.43 us | 4.10 us | 2.93 us | extracted | .ci/run on a clean clone of d21d2f3 |
+| junction_forward | largest well or substrate junction forward bias in start-up | at most 400 mV | 219 mV | 194 mV | 311 mV | extracted | .ci/run on a clean clone of d21d2f3 |
+| restart | worst of power-up with EN high and EN low for 1 us and 20 us | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
+| idle_current | VDD current, outputs unloaded | at most 400 uA | 312 uA | | | extracted | .ci/run on a clean clone of d21d2f3 |
+| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | schematic | .ci/run on a clean clone of d21d2f3 |
+| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run on a clean clone of d21d2f3 |
+| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run on a clean clone of d21d2f3 |
+| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | extracted | .ci/run on a clean clone of d21d2f3 |
+| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | extracted | .ci/run on a clean clone of d21d2f3 |
+| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | extracted | .ci/run on a clean clone of d21d2f3 |
+| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | extracted | .ci/run on a clean clone of d21d2f3 |
+| model_agreement | model VPOS against the transistors, 50 uA | at most 3% | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
+| VPOS, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
+| VNEG, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
+| efficiency, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
+
+The efficiency row is the tightest, with 0.7 points to spare at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model rows carry no limit of their own, because VPOS, VNEG and efficiency are judged on the extracted core and the model is held to it by model_agreement.
+
+## Start-up and restart
+
+With EN low the LDO is off and VIN sits at ground. When EN rises, the LDO's Miller capacitor limits the slew of VIN, and the clock generator starts switching once VIN passes its logic threshold, so the pump starts soft with VIN. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost, so no well or substrate junction forward-biases by more than 311 mV at any corner (row junction_forward). Both rails are within 90% of their final values 2.9 to 4.1 us after EN rises (curve below).
+
+We built neither the VIN power-good hold nor the EN-low discharge of the plan, because the restart bench showed that neither is needed (plan review R6 and R7):
+
+- In power-up with EN already high and VDD ramping from 0 in 10 us (case 0), VIN falls no lower than 1.994, 1.962 and 2.000 V at tt, ss_cold and ff_hot once it has reached 2.0 V, so the clock generator and the shifters keep their logic levels without a hold.
+- EN low leaves VPOS and VNEG charged. VPOS falls from 4.2 to 3.6 V during 1 us of EN low, 0.25 V of it by the 50 uA load and the rest back through the pump into VIN and out through the LDO's discharge NMOS. When EN rises again the shifters switch with VHI still at VPOS, and VPOS is back at 4.0 V 2 us later.
+- The largest cycle-mean current from VIN while the outputs recharge after 20 us of EN low (case 2) is 1.48, 1.43 and 1.50 mA at tt, ss_cold and ff_hot.
+
+Every case ends with the margin of the restart row (176, 198 and 149 mV), 30 us after its event. Figures come from the restart bench of the same CI run on the extracted core, except the VPOS droop and recovery, which come from the design notes (schematic core).
+
+## EN and CLK
+
+EN is received by a ratioed inverter in the VDD domain that trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V, so 1.62 V logic is enough at every supply (rows function_en_1v62 and function_en_1v62_slow). EN low forces P1 through the NOR loop and resets the toggle only while P1 is asserted, so EN may fall at any point of the cycle without an overlap of phases. The clockgen bench drops EN inside a P2 and inside a P3, and the gap rows above include those events.
+
+CLK sets the phases directly: P1 (charge) while CLK is high, then boost or invert on alternate low halves. The switch widths and Cf are sized for 6 MHz by the sizing script, which puts the clock at the edge of complete charging of Cf. Every bench that runs the clock generator drives CLK at 6 MHz with 50% duty. Other frequencies, other duty cycles and a stopped clock with EN high are not characterised on the transistors.
+
+## Curves
+
+![Start-up from ground](startup.png)
+
+Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of .ci/run on a clean clone of d21d2f3, extracted core, tt (ss_cold and ff_hot thin).
+
+![LDO loop gain and phase](ldo_loop.png)
+
+LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, `signoff sim signoff/agapump.toml ldo_loop --corner tt` with the bench's curve output, on the LDO of d21d2f3 (its printed figures equal those of the CI run), schematic, tt.
+
+![Efficiency sweep of the model](model_sweeps.png)
+
+Efficiency over clock frequency and switch width, real-number model, `make sweeps`, at the corners named in its title (model run pending).
+
+![VPOS and VNEG against load, model](model_load.png)
+
+VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-number model, `make sweeps`, at the corners named in its title (model run pending).
+
+![Drawn pump core](pump_core_layout.png)
+
+The drawn pump core, `build/layout/pump_core.gds` from `make layout`, rendered by `layout/render.py`.
+
+## Area
+
+The drawn pump core takes 212,580 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the same CI run). Its wiring adds 10,575 fF of extracted capacitance. The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
+
+| capacitor | value | units | unit size | plate area | where |
+|---|---|---|---|---|---|
+| Cf | 120 pF | 79 | 30 x 25 um | 59,250 um2 | drawn core |
+| Cvhi | 50 pF | 50 | 24.85 x 19.85 um | 24,664 um2 | drawn core |
+| Cpos | 200 pF | 110 | 30 x 30 um | 99,000 um2 | pump, schematic only |
+| Cneg | 200 pF | 110 | 30 x 30 um | 99,000 um2 | pump, schematic only |
+| C_LDO | 400 pF | 222 | 30 x 30 um | 199,800 um2 | ldo, schematic only |
+| total | | 571 | | 481,714 um2 | |
+
+## Not signed off
+
+- The LDO, the clock generator and the output capacitors (Cpos, Cneg and C_LDO) are schematic only. They are not drawn, so they have no DRC, LVS or extracted wiring, and their area is not known.
+- The crossings of the supply, temperature and passive ranges outside the locked corners, and the long sweeps, run outside CI. Their results, misses included, are in `doc/crossings.md`. Each crossing ran once, without mismatch.
+- `signoff/pending` lists the model_agreement row, the real-number model with its efficiency sweeps and agreement bench, the planted circuit fault that moves a model figure, the datasheet, and the CI time of 30.7 min against the 30-minute aim.
+- The noise of the clocked circuit is not simulated, and no estimate from .noise has been made either.
