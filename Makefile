@@ -1,11 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout test pytest signoff startup clean
 
@@ -35,11 +34,33 @@ startup: netlists layout
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
 
+# Model sweeps over f, switch width and load, outside CI, from the model bench at tt and ff_hot
+.PHONY: sweeps
+sweeps: netlists layout
+	signoff sim signoff/agapump.toml model --corner tt --out build/sweeps/tt
+	signoff sim signoff/agapump.toml model --corner ff_hot --out build/sweeps/ff_hot
+	$(PYTHON) -m model.sweeps --out build/sweeps --jobs 4 \
+		--blocks tt=build/sweeps/tt/spec/model/tt/parameters.json \
+		--blocks ff_hot=build/sweeps/ff_hot/spec/model/ff_hot/parameters.json
+
+# Datasheet curves from the runs that the last whole sign-off left
+.PHONY: curves
+curves:
+	$(PYTHON) plots/datasheet.py --runs build/signoff/agapump/spec
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, since the drawn core's own is short and the whole circuit's leaves cores idle
+# near its end; each log is printed once all have ended.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: netlists layout pytest signoff
 

@@ -104,6 +104,7 @@ def solve(devices, corner, cf_nominal, cap_scale, gate_ripple=True):
         "frequency_mhz": frequency / 1e6,
         "ripple_bound": bound,
         "s4_width_um": width,
+        "optimum_um": optimum,
         "widths_um": widths,
         "switch_loss_uw": 1e6 * equations.switch_loss(width, e_constant, gamma),
         **budgets(devices, corner, widths, frequency, cf, cap_scale),
