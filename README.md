@@ -60,13 +60,17 @@ The drawn core takes 212,580 um2 with 10,575 fF of extracted wiring capacitance,
 
 The efficiency row is the tightest, with 0.7 points to spare at ff_hot. The crossings outside CI are recorded in `doc/crossings.md`, and every finding of the plan review in `doc/design_review.rst`.
 
-The model agreement row has no figure yet, because the real-number model is not built. It stands in `signoff/pending` with the other parts not built yet: the model, the planted fault that moves a model figure, and the datasheet.
+## Model
+
+`model/` holds a real-number model of the whole IP in SystemVerilog, run in Icarus. It steps the flying capacitor phase by phase: Cf charges exponentially through the on-resistance of each phase's two switches, shares its charge with Cpos or Cneg and with the parasitic capacitance on T and B, the gate and shifter charge of each cycle is drawn from VIN, VPOS and VNEG, and VIN comes from the LDO with its droop on C_LDO. It takes every parameter from the model bench at the corner that signoff sets (`python3 -m model.bench`), which simulates the cells in short decks (`benches/model/`): the LDO's output level, load line and admittance at the clock, the capacitance on T, B and both outputs of the extracted core, each switch's on-resistance at its own phase's bias, and the gate and shifter charge with the dead time from a short transient. The bench then runs the model at 50 uA and a 15 us transistor pump run from preset outputs, and prints model.vpos_error_pct beside both views' VPOS, VNEG and efficiency.
+
+`make sweeps` runs the model over 2 to 12 MHz and 0.25 to 4 times the drawn switch widths at tt and ff_hot (`doc/model_sweeps.png`), and over 0 to 150 uA at the drawn point (`doc/model_load.png`). Where the drawn point sits against the efficiency optimum, and why, is in the design notes.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches at each corner, holds every figure to the locked limits in `signoff/agapump.limits.toml`, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also needs ngspice 45, xschem and Magic with the sky130A PDK under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), and Python 3 with NumPy and pytest (`requirements.txt`). The layout picture is rendered with the `klayout` module of `$PYTHON_EXE`.
+It also needs ngspice 45, xschem and Magic with the sky130A PDK under `$PDK_ROOT`, netgen and KLayout (which signoff runs for LVS and DRC), Icarus Verilog 13 for the model, and Python 3 with NumPy, pytest and matplotlib (`requirements.txt`). The layout picture is rendered with the `klayout` module of `$PYTHON_EXE`.
 
 agapump contains no synthesised logic. The clock generator, its toggle and the level shifters are transistor circuits simulated in the benches, so there is no RTL and no OpenROAD flow.
 
@@ -79,6 +83,8 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
 | `make test` | the test command of CI: pytest, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | runs each block's shortest bench at the four crossing corners outside CI (`doc/crossings.md`) |
 | `make curves` | draws the datasheet's start-up and LDO loop curves (`doc/startup.png`, `doc/ldo_loop.png`) with matplotlib from the runs that `make signoff` leaves in `build/signoff/agapump/spec` |
+| `make sweeps` | runs the model bench at tt and ff_hot, then the model over frequency, switch width and load (`build/sweeps/*.csv`, `doc/model_sweeps.png`, `doc/model_load.png`) |
+| `signoff sim signoff/agapump.toml model --corner tt` | the model bench at one corner: block parameters, model and transistor pump run, with the agreement |
 | `python3 -m sizing.size` | prints the frequency, switch widths, gate-charge loads and predicted rails at typical and at the worst VNEG corner, with the reason for each drawn width that departs from them |
 | `$PYTHON_EXE layout/render.py build/layout/pump_core.gds doc/pump_core_layout.png` | renders the drawn core |
 
@@ -91,10 +97,12 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
 | `xschem/` | leaf cells (LDO core, divider, EN receiver, clock cells, level shifters, well selector, switches) |
 | `spice/` | upper levels: `ldo`, `clkgen`, `pump_core`, `pump`, `agapump` |
 | `layout/` | the Magic script that draws the pump core, and its renderer |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configurations, and the pump core's design deck |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configurations, the model bench's decks (`benches/model/`) and the pump core's design deck |
+| `model/` | the real-number model (SystemVerilog), its block extraction, its bench and its sweeps |
+| `plots/` | the datasheet's curve script (`make curves`) |
 | `measure/` | gap, pump, start-up and restart measurements that the benches call after each run |
 | `sizing/` | switch and MIM characterisation and the sizing equations |
 | `crossings/` | the crossing corners and the script that runs them |
 | `signoff/` | the sign-off configurations (`agapump` of kind models, `pump_core` of kind analog), the locked limits and the pending list |
-| `tests/` | pytest cases of the measurements and the sizing, their inputs, and the planted faults |
+| `tests/` | pytest cases of the measurements, the sizing, the model and its extraction and sweeps, their inputs, and the planted faults |
 | `doc/` | design notes, the plan review, the crossing table and the drawn core |

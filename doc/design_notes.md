@@ -71,3 +71,27 @@ The extracted core lost far more efficiency than its T and B capacitance explain
 - Attempt 1, the first clean layout: 54.90% at tt.
 - Attempt 2: lvlshift_pos for S1 and lvlshift_neg for S4 (the 6 MHz gate drivers with the widest swing) moved next to their switches, switching nets took the tracks nearest the devices, and the top tracks went to 1.5 um spacing. The supply current fell to 450.9 uA, which gave 56.08% at tt and 54.81% at ff_hot, a miss.
 - Attempt 3: straps run only from their vias to their riser, risers narrowed to 0.37 um and switching tracks to 0.3 um. The supply current fell to 447.1 uA, which gives 57.01% at tt, 57.93% at ss_cold and 55.74% at ff_hot. The row is met, with 0.74 points to spare at ff_hot. More margin needs a denser shifter layout (shared wells and shorter inner nets).
+
+## Model
+
+- The drive deck (`benches/model/drive.sp`) holds T and B on their ideal levels through 1 Ohm bench switches, so that the rails' charge is gate and shifter charge alone. Under gear integration the net charge of the six holder sources moved by up to 0.4 pC per cycle with the time step (q_pos read 5.76 to 6.44 pC at maximum steps of 0.01 to 0.1 ns at tt), because gear's currents at picosecond edges do not integrate back to the charge that it stores. That deck alone runs with trapezoidal integration, which gives 6.364 and 6.363 pC at 0.1 and 0.05 ns.
+- With holders of 20 Ohm the real switches took part of the holders' current and q_neg moved from 4.77 to 5.00 pC, so the holders stay at 1 Ohm. Without hysteresis (vh = 0) they stopped the run at the first phase edge with a time step too small.
+- The capacitance that VIN shows at 6 MHz is 211 pF at tt, not the 400 pF of C_LDO, because the LDO's restoring admittance lags near its unity-gain frequency and cancels part of it (404 pF above 60 MHz and with EN low). The model takes the admittance at the clock, 8.8 mS in parallel with 211 pF, and gives 24.7 mV of VIN droop against 23.7 mV in the transistor pump bench.
+- The extracted core's gate and shifter charge is 6.36 pC per two periods on VPOS and 4.77 pC on VNEG at tt, against 3.84 and 2.96 pC for the schematic core with the same deck, in line with the wiring on the shifters' inner nets found in the layout work.
+- A first planted fault dropped a digit of Cpos (11 units for 110). The model then read 3.913 V at ff_hot against 4.043 V for the transistors, a 3.2% miss of model_agreement, and 2.98% at tt. With Cpos that small the 50 pF VHI reservoir holds VPOS up through the well selector over a whole cycle, while the model sees it only in the 6 MHz admittance of the output node. The fault was moved to Cneg, where the model and the transistors agree within 0.8% and both miss -1.8 V at every corner.
+- The model meets model_agreement with the first set of parameters, so no attempt had to be recorded: 0.12% at tt and ss_cold and 0.13% at ff_hot (`signoff sim signoff/agapump.toml model --corner CORNER`, extracted core, before the whole CI run).
+
+### Sweeps
+
+`make sweeps` runs the model bench at tt and ff_hot and then the model over 2 to 12 MHz, 0.25 to 4 times the drawn widths and 0 to 150 uA (`python3 -m model.sweeps`, 357 points a corner, 1.5 min on 4 workers). Its figures, model, from the bench's parameters at each corner:
+
+| corner | best point that meets every row | drawn point, 6 MHz, width 1 | complete charging at width 1 | ripple bound |
+|---|---|---|---|---|
+| tt | 4 MHz, width 0.30: 73.2%, VPOS 3.994 V, VNEG -1.854 V, ripple 97.8 mV | 56.1%, 4.160 V, -1.975 V, 84.3 mV | 6.60 MHz | 3.60 MHz |
+| ff_hot | 4.5 MHz, width 0.30: 70.6%, VPOS 3.969 V, VNEG -1.828 V, ripple 98.9 mV | 54.7%, 4.133 V, -1.947 V, 96.1 mV | 6.75 MHz | 4.05 MHz |
+
+The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
+
+- The drawn core sits near complete charging (6 MHz against 6.6 MHz) at about twice the loss-optimal width. Its gate and shifter charge is about a third of the 248 uA that it draws from VIN at tt. Halving every switch at 6 MHz would raise the model's efficiency from 56.1 to 64.8% at tt for 46 mV of VPOS.
+- We keep the drawn point. The model's optimum spends nearly all of the margin (28 mV on VNEG and 1 mV of ripple at ff_hot), so it would not hold at the slow, low-capacitor, 85 C crossing, at 100 uA or with mismatch. The model also scales the shifters' charge with the switch width, which flatters narrow switches, and it counts the VPOS gate charge as a steady load where the VHI reservoir carries the edges, so its ripple at wide switches is pessimistic.
+- Both rails hold their limits up to 100 uA at tt and 90 uA at ff_hot in the model, with VNEG setting the limit (VPOS 3.987 and 3.942 V at 100 uA).
