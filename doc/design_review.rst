@@ -3,7 +3,7 @@ Plan review
 
 The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, and D1 to D6 from a reading of the first landed circuit. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
-Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-off run of ``.ci/run`` on a clean clone of commit d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
+Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-off run of ``.ci/run`` on a clean clone of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-o
      - A whole run does not fit in 30 minutes.
      - medium
      - open and listed
-     - The 100 uA case stops after 20 us, startup ends at 35 us, the restart cases at 30 us after their event, and the planted faults aim at short checks (ldo_loop and LVS).
-     - per-bench times of the CI run: the whole run of .ci/run took 30.7 min on 8 cores (agapump spec 26.6 min, pump_core 2 min); in the agapump run pump took 9.2 min for its longest run, startup 6.1, restart 5.8, idle 3.0, clockgen 1.5 for each of 63 runs, ldo_loop and ldo_dc under 0.1 min each.
+     - The 100 uA case stops after 20 us, startup ends at 35 us, the restart cases at 30 us after their event, and the model's pump run takes 15 us beside its block decks. The planted faults aim at short checks (ldo_loop, the model bench and LVS), the longest project rows run first, and the two configurations run side by side.
+     - The whole run of .ci/run on c63ab1c took 43.7 min on 8 cores (agapump spec 40.4 min, its faults 3.0 min, pump_core beside it). Every run that it shares with the 30.7 min run of d21d2f3 took 1.5 times as long (288 against 191 run-minutes, pump 13.3 min for its longest run, startup 9.9, restart 9.1, clockgen 2.8), so at that run's speed it would take about 29 min. The model bench took 4.9 min at most and 14.2 run-minutes over the three corners.
    * - C1
      - EN is 1.62 to 1.98 V logic but must enable the LDO from VDD, and the locked corners never pair a 3.6 V supply with 1.62 V logic.
      - high

@@ -31,7 +31,7 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit d21d2f3 (`signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations (`signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
@@ -55,10 +55,14 @@ The figures below come from the whole sign-off run of `.ci/run` on a clean clone
 | switch-gate gap, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | clockgen | extracted core |
 | supply current, outputs unloaded | at most 400 uA | 312 uA | | | idle | extracted core |
 | core VNEG, core bench alone | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | pump_core | extracted core |
+| model VPOS against the transistors | at most 3% | 0.12% | 0.12% | 0.13% | model | model and extracted core |
+| model VPOS at 50 uA | at least 3.9 V | 4.160 V | 4.182 V | 4.133 V | model | model |
+| model VNEG at 50 uA | at most -1.8 V | -1.975 V | -1.997 V | -1.947 V | model | model |
+| model efficiency (transistors beside it) | none | 56.1% (57.0%) | 57.1% (57.9%) | 54.7% (55.7%) | model | model |
 
-The drawn core takes 212,580 um2 with 10,575 fF of extracted wiring capacitance, of which about 7.6 pF is metal4 over metal3 inside the MIM units that Magic most likely counts beside the MIM devices (design notes). DRC (KLayout and Magic) finds no error, and netgen's LVS matches. Both planted faults are caught in the same run: the LDO's nulling resistor at a tenth of its length fails ldo_phase_margin (30.7 deg at 10 uA at tt), and an open S6 gate in the layout script fails LVS.
+The drawn core takes 212,580 um2 with 10,575 fF of extracted wiring capacitance, of which about 7.6 pF is metal4 over metal3 inside the MIM units that Magic most likely counts beside the MIM devices (design notes). DRC (KLayout and Magic) finds no error, and netgen's LVS matches. All three planted faults are caught in the same run: the LDO's nulling resistor at a tenth of its length fails ldo_phase_margin (30.7 deg at 10 uA at tt), Cneg drawn with 11 MIM units for 110 fails model_vneg (the model reads -1.634 V at ff_hot and misses -1.8 V at every corner), and an open S6 gate in the layout script fails LVS.
 
-The efficiency row is the tightest, with 0.7 points to spare at ff_hot. The crossings outside CI are recorded in `doc/crossings.md`, and every finding of the plan review in `doc/design_review.rst`.
+The efficiency row is the tightest, with 0.7 points to spare at ff_hot. The whole `.ci/run` took 43.7 min on 8 cores against the 30-minute aim, which stays in `signoff/pending`: every run that it shares with the 30.7 min run of d21d2f3 took 1.5 times as long on the machine of this run. The crossings outside CI are recorded in `doc/crossings.md`, and every finding of the plan review in `doc/design_review.rst`.
 
 ## Model
 

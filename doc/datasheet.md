@@ -59,37 +59,38 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and c
 
 ## Electrical characteristics
 
-Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core.
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, c63ab1c" is `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations. Every circuit figure in it equals that of the earlier run of d21d2f3.
 
 | row | condition | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | extracted | .ci/run on a clean clone of d21d2f3 |
-| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | extracted | .ci/run on a clean clone of d21d2f3 |
-| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 57.0% | 57.9% | 55.7% | extracted | .ci/run on a clean clone of d21d2f3 |
-| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | extracted | .ci/run on a clean clone of d21d2f3 |
-| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | extracted | .ci/run on a clean clone of d21d2f3 |
-| vpos_100ua (stretch) | 100 uA on each rail | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | extracted | .ci/run on a clean clone of d21d2f3 |
-| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | | | extracted | .ci/run on a clean clone of d21d2f3 |
-| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
-| function_en_1v62 | as function, 1.62 V logic | at least 0 mV | | | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
-| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV | | 200 mV | | extracted | .ci/run on a clean clone of d21d2f3 |
-| startup_time (stretch) | both rails within 90% after EN rises | at most 30 us | 3.43 us | 4.10 us | 2.93 us | extracted | .ci/run on a clean clone of d21d2f3 |
-| junction_forward | largest well or substrate junction forward bias in start-up | at most 400 mV | 219 mV | 194 mV | 311 mV | extracted | .ci/run on a clean clone of d21d2f3 |
-| restart | worst of power-up with EN high and EN low for 1 us and 20 us | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run on a clean clone of d21d2f3 |
-| idle_current | VDD current, outputs unloaded | at most 400 uA | 312 uA | | | extracted | .ci/run on a clean clone of d21d2f3 |
-| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | schematic | .ci/run on a clean clone of d21d2f3 |
-| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run on a clean clone of d21d2f3 |
-| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run on a clean clone of d21d2f3 |
-| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | extracted | .ci/run on a clean clone of d21d2f3 |
-| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | extracted | .ci/run on a clean clone of d21d2f3 |
-| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | extracted | .ci/run on a clean clone of d21d2f3 |
-| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | extracted | .ci/run on a clean clone of d21d2f3 |
-| model_agreement | model VPOS against the transistors, 50 uA | at most 3% | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
-| VPOS, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
-| VNEG, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
-| efficiency, model | 50 uA on each rail | none | (model run pending) | (model run pending) | (model run pending) | model | not run yet |
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | extracted | .ci/run, c63ab1c |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | extracted | .ci/run, c63ab1c |
+| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 57.0% | 57.9% | 55.7% | extracted | .ci/run, c63ab1c |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | extracted | .ci/run, c63ab1c |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | extracted | .ci/run, c63ab1c |
+| vpos_100ua (stretch) | 100 uA on each rail | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | extracted | .ci/run, c63ab1c |
+| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | | | extracted | .ci/run, c63ab1c |
+| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run, c63ab1c |
+| function_en_1v62 | as function, 1.62 V logic | at least 0 mV | | | 149 mV | extracted | .ci/run, c63ab1c |
+| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV | | 200 mV | | extracted | .ci/run, c63ab1c |
+| startup_time (stretch) | both rails within 90% after EN rises | at most 30 us | 3.43 us | 4.10 us | 2.93 us | extracted | .ci/run, c63ab1c |
+| junction_forward | largest well or substrate junction forward bias in start-up | at most 400 mV | 219 mV | 194 mV | 311 mV | extracted | .ci/run, c63ab1c |
+| restart | worst of power-up with EN high and EN low for 1 us and 20 us | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run, c63ab1c |
+| idle_current | VDD current, outputs unloaded | at most 400 uA | 312 uA | | | extracted | .ci/run, c63ab1c |
+| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | schematic | .ci/run, c63ab1c |
+| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run, c63ab1c |
+| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run, c63ab1c |
+| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | extracted | .ci/run, c63ab1c |
+| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | extracted | .ci/run, c63ab1c |
+| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | extracted | .ci/run, c63ab1c |
+| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | extracted | .ci/run, c63ab1c |
+| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.12% | 0.12% | 0.13% | model | .ci/run, c63ab1c |
+| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.160 V | 4.182 V | 4.133 V | model | .ci/run, c63ab1c |
+| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.975 V | -1.997 V | -1.947 V | model | .ci/run, c63ab1c |
+| efficiency, model | 50 uA on each rail | none | 56.1% | 57.1% | 54.7% | model | .ci/run, c63ab1c |
+| VPOS ripple, model | 50 uA on each rail | none | 84.3 mV | 74.7 mV | 96.1 mV | model | .ci/run, c63ab1c |
 
-The efficiency row is the tightest, with 0.7 points to spare at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model rows carry no limit of their own, because VPOS, VNEG and efficiency are judged on the extracted core and the model is held to it by model_agreement.
+The efficiency row is the tightest, with 0.7 points to spare at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, schematic LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement. Its efficiency reads about one point below the transistors' and its ripple 6 to 7 mV above, because it takes the VPOS gate charge as a steady load where the VHI reservoir carries the edges.
 
 ## Start-up and restart
 
@@ -113,19 +114,19 @@ CLK sets the phases directly: P1 (charge) while CLK is high, then boost or inver
 
 ![Start-up from ground](startup.png)
 
-Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of .ci/run on a clean clone of d21d2f3, extracted core, tt (ss_cold and ff_hot thin).
+Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of .ci/run, c63ab1c, extracted core, tt (ss_cold and ff_hot thin).
 
 ![LDO loop gain and phase](ldo_loop.png)
 
-LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, `signoff sim signoff/agapump.toml ldo_loop --corner tt` with the bench's curve output, on the LDO of d21d2f3 (its printed figures equal those of the CI run), schematic, tt.
+LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, ldo_loop bench of .ci/run, c63ab1c, schematic, tt (`make curves`).
 
 ![Efficiency sweep of the model](model_sweeps.png)
 
-Efficiency over clock frequency and switch width, real-number model, `make sweeps`, at the corners named in its title (model run pending).
+Efficiency over clock frequency and switch width at 50 uA (left: tt over f and W, with complete charging, the ripple bound, the sizing script's W_opt, the optimum and the drawn point; right: f at the drawn width, tt and ff_hot), real-number model with the parameters of the model bench at tt and ff_hot, the three steps of `make sweeps` run one by one on the files of commit 3c76e05. The drawn point sits near complete charging at about twice the loss-optimal width, with the reasons in the design notes.
 
 ![VPOS and VNEG against load, model](model_load.png)
 
-VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-number model, `make sweeps`, at the corners named in its title (model run pending).
+VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-number model, the same sweep run, tt and ff_hot. Both rails hold their limits up to 100 uA at tt and 90 uA at ff_hot, with VNEG setting the limit.
 
 ![Drawn pump core](pump_core_layout.png)
 
@@ -148,5 +149,6 @@ The drawn pump core takes 212,580 um2 (pump_core.area_um2 of `signoff run signof
 
 - The LDO, the clock generator and the output capacitors (Cpos, Cneg and C_LDO) are schematic only. They are not drawn, so they have no DRC, LVS or extracted wiring, and their area is not known.
 - The crossings of the supply, temperature and passive ranges outside the locked corners, and the long sweeps, run outside CI. Their results, misses included, are in `doc/crossings.md`. Each crossing ran once, without mismatch.
-- `signoff/pending` lists the model_agreement row, the real-number model with its efficiency sweeps and agreement bench, the planted circuit fault that moves a model figure, the datasheet, and the CI time of 30.7 min against the 30-minute aim.
+- `signoff/pending` lists the CI time alone: the whole CI run took 43.7 min on 8 cores against the 30-minute aim, on a machine that ran every bench 1.5 times as slowly as in the previous measured run.
+- The model's efficiency sweeps and load curve run outside CI (`make sweeps`). Only its VPOS at 50 uA is compared with the transistors, at the three corners.
 - The noise of the clocked circuit is not simulated, and no estimate from .noise has been made either.

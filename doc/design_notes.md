@@ -95,3 +95,8 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
 - The drawn core sits near complete charging (6 MHz against 6.6 MHz) at about twice the loss-optimal width. Its gate and shifter charge is about a third of the 248 uA that it draws from VIN at tt. Halving every switch at 6 MHz would raise the model's efficiency from 56.1 to 64.8% at tt for 46 mV of VPOS.
 - We keep the drawn point. The model's optimum spends nearly all of the margin (28 mV on VNEG and 1 mV of ripple at ff_hot), so it would not hold at the slow, low-capacitor, 85 C crossing, at 100 uA or with mismatch. The model also scales the shifters' charge with the switch width, which flatters narrow switches, and it counts the VPOS gate charge as a steady load where the VHI reservoir carries the edges, so its ripple at wide switches is pessimistic.
 - Both rails hold their limits up to 100 uA at tt and 90 uA at ff_hot in the model, with VNEG setting the limit (VPOS 3.987 and 3.942 V at 100 uA).
+
+## CI time
+
+- The run of d21d2f3 took 30.7 min on 8 cores, with the 100 uA pump case, start-up and restart already shortened and the faults aimed at ldo_loop and LVS.
+- The run of c63ab1c adds the model bench (three runs of 2.3 to 4.9 min, the transistor pump run beside the block decks) and its fault (3.0 min at the end). The longest project rows now run first, and the two configurations run side by side. It took 43.7 min, but every run common to both took 1.5 times as long (288 against 191 run-minutes, and one clockgen run alone took 114 s against 66 s under full load before), so the machine was slower. At the earlier speed the run would take about 29 min. The CI time stays in `signoff/pending` with this figure.
