@@ -12,11 +12,15 @@ class MeasureError(Exception):
 def read(path, columns):
     """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        lines = open(path).read().split("\n")
+        text = open(path).read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+    return parse(text, columns, path)
 
-    rows = [line.split() for line in lines if line.strip()]
+
+def parse(text, columns, path):
+    """The same from the file's text; path names it in errors."""
+    rows = [line.split() for line in text.split("\n") if line.strip()]
     if not rows or rows[0][0].lower() != "time":
         raise MeasureError(f"{path}: no header line starting with 'time'")
     if len(rows[0]) != len(columns) + 1:

@@ -70,18 +70,23 @@ def agreement(model, transistors):
     }
 
 
+# Printed unit of each block figure by its suffix; g_ldo_s is in siemens, not seconds, so it is named alone.
+PRINTED = {"g_ldo_s": ("g_ldo_ms", 1e3)}
+SUFFIXES = {"_ohm": ("_ohm", 1), "_f": ("_pf", 1e12), "_c": ("_pc", 1e12), "_s": ("_ns", 1e9), "_v": ("_v", 1),
+            "_a": ("_ua", 1e6)}
+
+
 def block_figures(blocks):
     """The block figures in printable units."""
-    scale = {"_ohm": ("_ohm", 1), "_f": ("_pf", 1e12), "_c": ("_pc", 1e12), "_s": ("_ns", 1e9), "_v": ("_v", 1),
-             "_a": ("_ua", 1e6)}
     printed = {}
     for name, value in blocks.items():
-        for suffix, (unit, factor) in scale.items():
-            if name.endswith(suffix) and name != "g_ldo_s":
-                printed[name[: -len(suffix)] + unit] = value * factor
-                break
+        if name in PRINTED:
+            label, factor = PRINTED[name]
         else:
-            printed["g_ldo_ms" if name == "g_ldo_s" else name] = value * (1e3 if name == "g_ldo_s" else 1)
+            suffix = next((suffix for suffix in SUFFIXES if name.endswith(suffix)), None)
+            unit, factor = SUFFIXES[suffix] if suffix else ("", 1)
+            label = name[: -len(suffix)] + unit if suffix else name
+        printed[label] = value * factor
     return printed
 
 

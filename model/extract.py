@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import waveform
 from measure.waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,20 +119,12 @@ def values(text, names):
     return found
 
 
-def table(text, columns):
+def table(text, columns, name="waveform"):
     """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    rows = [line.split() for line in text.split("\n") if line.strip()]
-    if not rows or rows[0][0].lower() != "time" or len(rows[0]) != len(columns) + 1:
-        raise ExtractError(f"waveform header is not time {' '.join(columns)}")
     try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError:
-        raise ExtractError("a waveform line that is not numbers") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(columns) + 1:
-        raise ExtractError("ragged or too few waveform rows")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ExtractError("waveform with a value that is not finite or time running backwards")
-    return data[:, 0], dict(zip(columns, data[:, 1:].T))
+        return waveform.parse(text, columns, name)
+    except waveform.MeasureError as error:
+        raise ExtractError(str(error)) from None
 
 
 def positive(figures, names):
@@ -252,7 +245,7 @@ def phase_gaps(time, phases, level, start, stop, cycles=CYCLES):
 
 
 def gap_figure(text, vin, start, stop):
-    time, phases = table(text, ("p1", "p2", "p3"))
+    time, phases = table(text, ("p1", "p2", "p3"), "drive_phases.txt")
     gaps = phase_gaps(time, phases, vin / 2, start, stop)
     figures = {"t_gap_s": float(np.mean(gaps))}
     positive(figures, figures)

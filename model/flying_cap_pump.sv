@@ -36,14 +36,32 @@ module flying_cap_pump (
     q_cycle_c += charge;
   endtask
 
+  // STEADY CURRENTS
+  // The drive charge of a two-period cycle is drawn as a mean current, Q f / 2.
+  function automatic real drive_a(input real charge);
+    return charge * f_clk_hz / 2;
+  endfunction
+
+  function automatic real vin_in_a();   // LDO less drive, into C_LDO
+    return i_ldo_a - drive_a(q_vin_c);
+  endfunction
+
+  function automatic real pos_out_a();  // load and drive, out of Cpos
+    return i_pos_a + drive_a(q_pos_c);
+  endfunction
+
+  function automatic real neg_in_a();   // load and drive, into Cneg
+    return i_neg_a + drive_a(q_neg_c);
+  endfunction
+
   // LOADS, DRIVE AND LDO OVER dt
   task automatic drain(input real dt);
     real v_before;
     v_before = vin_v;
-    vin_v += (i_ldo_a - q_vin_c * f_clk_hz / 2) * dt / c_ldo_f;
-    vpos_v -= (i_pos_a + q_pos_c * f_clk_hz / 2) * dt / c_pos_f;
-    vneg_v += (i_neg_a + q_neg_c * f_clk_hz / 2) * dt / c_neg_f;
-    draw(q_vin_c * f_clk_hz / 2 * dt, v_before);
+    vin_v += vin_in_a() * dt / c_ldo_f;
+    vpos_v -= pos_out_a() * dt / c_pos_f;
+    vneg_v += neg_in_a() * dt / c_neg_f;
+    draw(drive_a(q_vin_c) * dt, v_before);
   endtask
 
   // LOOP CHARGE
@@ -98,33 +116,29 @@ module flying_cap_pump (
 
   task automatic conduct(input phase_t phase, input real t_on);
     real dt, delta, r, c_series, slope, charge, v_before, current;
-    real i_in, i_pos, i_neg;
     integer count;
     count = steps(t_on, STEPS);
     dt = t_on / count;
     share(phase);
     repeat (count) begin
-      i_in = (i_ldo_a - q_vin_c * f_clk_hz / 2) / c_ldo_f;
-      i_pos = (i_pos_a + q_pos_c * f_clk_hz / 2) / c_pos_f;
-      i_neg = (i_neg_a + q_neg_c * f_clk_hz / 2) / c_neg_f;
       case (phase)
         CHARGE: begin
           delta = vin_v - vcf_v;
           r = r_s1_ohm + r_s4_ohm;
           c_series = 1.0 / (1.0 / c_ldo_f + 1.0 / c_f_f);
-          slope = i_in;
+          slope = vin_in_a() / c_ldo_f;
         end
         BOOST: begin
           delta = vin_v + vcf_v - vpos_v;
           r = r_s2_ohm + r_s5_ohm;
           c_series = 1.0 / (1.0 / c_ldo_f + 1.0 / c_f_f + 1.0 / c_pos_f);
-          slope = i_in + i_pos;
+          slope = vin_in_a() / c_ldo_f + pos_out_a() / c_pos_f;
         end
         INVERT: begin
           delta = vneg_v + vcf_v;
           r = r_s3_ohm + r_s6_ohm;
           c_series = 1.0 / (1.0 / c_neg_f + 1.0 / c_f_f);
-          slope = i_neg;
+          slope = neg_in_a() / c_neg_f;
         end
       endcase
       charge = loop_charge(delta, r, c_series, slope, dt);

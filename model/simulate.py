@@ -3,7 +3,6 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted(Path(__file__).resolve().parent.glob("*.sv"))
 
 # Each parameter of the model, with its unit
