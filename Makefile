@@ -43,6 +43,24 @@ sweeps: netlists layout
 		--blocks tt=build/sweeps/tt/spec/model/tt/parameters.json \
 		--blocks ff_hot=build/sweeps/ff_hot/spec/model/ff_hot/parameters.json
 
+# Core bench on the resistance-and-capacitance extraction beside the capacitance-only one, outside CI.
+# Three simulations run at once: both rc corners, and the two short c runs one after the other.
+.PHONY: rc
+rc: netlists layout
+	rm -rf build/rc
+	mkdir -p build/rc
+	@status=0; pids=""; \
+	for corner in tt ff_hot; do \
+	  signoff sim rc/pump_core_rc.toml pump_core --corner $$corner --out build/rc/rc_$$corner > build/rc/rc_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for corner in tt ff_hot; do \
+	  signoff sim signoff/pump_core.toml pump_core --corner $$corner --out build/rc/c_$$corner > build/rc/c_$$corner.log 2>&1 || exit 1; \
+	done & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/rc/c_tt.log build/rc/c_ff_hot.log build/rc/rc_tt.log build/rc/rc_ff_hot.log; \
+	$(PYTHON) -m rc.table --runs build/rc || status=1; \
+	exit $$status
+
 # Datasheet curves from the runs that the last whole sign-off left
 .PHONY: curves
 curves:

@@ -8,9 +8,11 @@ agapump power-up with EN high and restart with the outputs charged
 * case 0: VDD ramps from 0 in 10 us with EN high, outputs at ground
 * case 1: EN low for 1 us, outputs preset near final
 * case 2: EN low for 20 us, outputs preset near final
+* case 3: EN low for 20 us, outputs preset near final and unloaded
 .param case=1 iload=50u fclk=6meg
 .param ramp=10u toff=1u
-.param tlow={case == 2 ? 20u : 1u}
+.param tlow={case >= 2 ? 20u : 1u}
+.param load={case == 3 ? 0 : iload}
 .param event={case == 0 ? ramp : toff + tlow}
 .param tstop={event + 30u}
 .param vdd_start={case == 0 ? 0 : vdd}
@@ -35,17 +37,17 @@ xpump vin 0 clk en vpos vneg pump
 
 * LOADS
 * Current sinks that fade out within 0.1 V of ground, so they never pull a rail past it.
-bload_pos vpos 0 i = {iload} * tanh(max(v(vpos), 0) / 0.1)
-bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
+bload_pos vpos 0 i = {load} * tanh(max(v(vpos), 0) / 0.1)
+bload_neg 0 vneg i = {load} * tanh(max(-v(vneg), 0) / 0.1)
 
 .ic v(vpos)={vpos_start} v(vneg)={vneg_start}
 .tran 0.5n {tstop}
-.save v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg)
+.save v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.xcore.t) v(xpump.xcore.vhi) v(xpump.xcore.b)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata restart.txt v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg)
+wrdata restart.txt v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.xcore.t) v(xpump.xcore.vhi) v(xpump.xcore.b)
 .endc
 .end

@@ -1,6 +1,7 @@
 units internal  ;# 5 nm, the grid of every coordinate below
 snap internal
 set vias {}
+set cuts {}
 
 # PRIMITIVES
 proc rect {layer x1 y1 x2 y2} {
@@ -14,6 +15,11 @@ proc via {layer x y {along v}} {
     lappend ::vias [list $layer $x $y $along]
 }
 
+# A via area wider than one cut becomes an array of cuts in the GDS.
+proc cut {layer x1 y1 x2 y2} {
+    lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
+}
+
 proc flush_vias {} {
     foreach item $::vias {
         lassign $item layer x y along
@@ -24,7 +30,9 @@ proc flush_vias {} {
         set half [dict get {via1 26 via2 28 via3 32} $layer]
         rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
+    foreach item $::cuts { rect {*}$item }
     set ::vias {}
+    set ::cuts {}
 }
 
 proc bbox_of {layer} {
@@ -195,6 +203,183 @@ proc leaf_end {ports} {
         [dict create width [expr {$xend + [llength $ports] * 200}] top $top exits $exits]
 }
 
+# POWER SWITCH CELLS
+# Every finger carries a via1 strip along its whole length up to a metal2 column. Rail columns
+# rise to a strap above the ring and plate columns fall to a strap below it, so the gate leaves
+# on metal1 through the left side of the ring and the body through the right side.
+proc stack {x y} {
+    rect metal1 [expr {$x - 56}] [expr {$y - 26}] [expr {$x + 56}] [expr {$y + 26}]
+    rect metal2 [expr {$x - 40}] [expr {$y - 38}] [expr {$x + 40}] [expr {$y + 190}]
+    rect metal3 [expr {$x - 40}] [expr {$y + 110}] [expr {$x + 40}] [expr {$y + 344}]
+    rect metal4 [expr {$x - 40}] [expr {$y + 256}] [expr {$x + 40}] [expr {$y + 344}]
+    cut via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    cut via2 [expr {$x - 28}] [expr {$y + 122}] [expr {$x + 28}] [expr {$y + 178}]
+    cut via3 [expr {$x - 32}] [expr {$y + 268}] [expr {$x + 32}] [expr {$y + 332}]
+}
+
+proc power_mos {kind w l nf} {
+    set name [string map {. p} "power_${kind}_w${w}_l${l}_f${nf}"]
+    if {[info exists ::geo($name)]} { return $name }
+    load $name -silent
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
+        [list w [expr {$w / double($nf)}] l $l nf $nf topc 0 botc 1 viagl 0 viagr 100]]
+    sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
+    lassign [property FIXED_BBOX] rx1 ry1 rx2 ry2
+    lassign [bbox_of [expr {$kind eq "pfet" ? "mvpdc" : "mvndc"}]] dx1 dy1 dx2 dy2
+    lassign [bbox_of pc] gx1 gy1 gx2 gy2
+    set pitch [expr {round(($l + 0.29) * 200)}]
+    if {$dx1 + 17 + $nf * $pitch != $dx2 - 17} { error "$name: unexpected finger pitch" }
+    set yg [expr {($gy1 + $gy2) / 2}]
+    set yb [expr {$ry2 - 500}]
+    set xg [expr {$rx1 - 100}]
+    set xb [expr {$rx2 + 100}]
+
+    # fingers
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$dx1 + 17 + $k * $pitch}]
+        lappend xs $x
+        rect metal1 [expr {$x - 26}] [expr {$dy1 - 12}] [expr {$x + 26}] [expr {$dy2 + 12}]
+        rect metal2 [expr {$x - 44}] [expr {$dy1 - 12}] [expr {$x + 44}] [expr {$dy2 + 12}]
+        cut via1 [expr {$x - 26}] $dy1 [expr {$x + 26}] $dy2
+    }
+
+    # gate and body stacks
+    rect metal1 $xg [expr {$gy1 - 6}] [expr {$gx2 + 12}] [expr {$gy2 + 6}]
+    rect metal1 [expr {$rx2 - 23}] [expr {$yb - 26}] $xb [expr {$yb + 26}]
+    stack $xg $yg
+    stack $xb $yb
+    flush_vias
+    set ::geo($name) [dict create hw [expr {$rx2 + 200}] bottom $ry1 top $ry2 xs $xs \
+        dy1 $dy1 dy2 $dy2 xg $xg yg [expr {$yg + 256}] xb $xb yb [expr {$yb + 256}]]
+    return $name
+}
+
+# SWITCH ROW
+# The switches stand in one row along Cf's top edge, rings on row_bottom. Plate straps sit
+# below the rings, on the T bar or on the B bus, and rail straps above them, at one height.
+proc place_switch {kind w l nf gate plate rail body} {
+    set cell [power_mos $kind $w $l $nf]
+    set geo $::geo($cell)
+    set x [expr {$::row_x + [dict get $geo hw]}]
+    set y [expr {$::row_bottom - [dict get $geo bottom]}]
+    load pump_core
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    lappend ::switches [dict create cell $cell x $x y $y gate $gate plate $plate rail $rail body $body]
+    set ::row_x [expr {$x + [dict get $geo hw] + 440}]
+    set ::row_top [expr {max($::row_top, $y + [dict get $geo top])}]
+}
+
+# Isolated p-well, as in the leaf cells: the ring stands 3 um clear of the devices and 4.6 um
+# clear of any other n-well.
+proc switch_well_start {} {
+    set ::well_x [expr {$::row_x + 480}]
+    set ::well_first [llength $::switches]
+    set ::row_x [expr {$::row_x + 1080}]
+}
+
+proc switch_well_end {} {
+    set x1 $::well_x
+    set x2 [expr {$::row_x - 440 + 600}]
+    set y1 [expr {$::row_bottom - 600}]
+    set top 0
+    foreach device [lrange $::switches $::well_first end] {
+        set top [expr {max($top, [dict get $device y] + [dict get $::geo([dict get $device cell]) top])}]
+    }
+    set y2 [expr {$top + 600}]
+    rect dnwell $x1 $y1 $x2 $y2
+    tech unlock *
+    box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    sky130::guard_ring [expr {($x2 - $x1 - 300) / 200.0}] [expr {($y2 - $y1 - 300) / 200.0}] \
+        [dict merge $sky130::ruleset {plus_diff_type mvnsd plus_contact_type mvnsc sub_type pwell
+            guard_sub_surround 0 viagt 100}]
+    tech revert
+    property FIXED_BBOX {}
+    rect nwell [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y1 + 300}]
+    rect nwell [expr {$x1 - 120}] [expr {$y2 - 300}] [expr {$x2 + 120}] [expr {$y2 + 120}]
+    rect nwell [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x1 + 300}] [expr {$y2 + 120}]
+    rect nwell [expr {$x2 - 300}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y2 + 120}]
+    set ::well_tap [list [expr {$x1 + 300}] [expr {$y2 - 150}]]
+    set ::row_x [expr {$x2 + 920}]
+}
+
+# Straps, plates and stacks of the row. Adjacent switches on one rail share their rail strap,
+# and each run of them gets one metal4 feed; gates and bodies get feeds of their own.
+proc switch_end {} {
+    set top [expr {$::row_top + 110}]
+    set bottom [expr {$::row_bottom - 430}]
+    set previous {}
+    foreach device $::switches {
+        dict with device {}
+        set geo $::geo($cell)
+        set xs [lmap column [dict get $geo xs] { expr {$x + $column} }]
+        set left [expr {[lindex $xs 0] - 44}]
+        set right [expr {[lindex $xs end] + 44}]
+
+        # columns
+        set k 0
+        foreach column $xs {
+            if {$k % 2 == 0} {
+                rect metal2 [expr {$column - 44}] [expr {$y + [dict get $geo dy1]}] [expr {$column + 44}] [expr {$top + 320}]
+            } else {
+                rect metal2 [expr {$column - 44}] $bottom [expr {$column + 44}] [expr {$y + [dict get $geo dy2]}]
+            }
+            incr k
+        }
+
+        # straps: via2 and via3 arrays side by side, since Magic cannot stack them
+        foreach layer {metal2 metal3 metal4} {
+            rect $layer $left $top $right [expr {$top + 320}]
+            rect $layer $left $bottom $right [expr {$bottom + 320}]
+        }
+        cut via2 [expr {$left + 12}] [expr {$top + 12}] [expr {$right - 12}] [expr {$top + 148}]
+        cut via3 [expr {$left + 12}] [expr {$top + 168}] [expr {$right - 12}] [expr {$top + 312}]
+        cut via3 [expr {$left + 12}] [expr {$bottom + 8}] [expr {$right - 12}] [expr {$bottom + 152}]
+        cut via2 [expr {$left + 12}] [expr {$bottom + 172}] [expr {$right - 12}] [expr {$bottom + 308}]
+        if {$plate eq "T"} { rect metal4 $left $::t_bar $right $bottom }
+
+        # gate and body
+        set xg [expr {$x + [dict get $geo xg]}]
+        set xb [expr {$x + [dict get $geo xb]}]
+        set yb [expr {$y + [dict get $geo yb]}]
+        lappend ::feeds [list $gate $xg [expr {$y + [dict get $geo yg]}] 40]
+        if {$body eq $rail} {
+            rect metal4 [expr {$xb - 40}] $yb [expr {$xb + 40}] [expr {$top + 320}]
+            rect metal4 $right $top [expr {$xb + 40}] [expr {$top + 320}]
+        } else {
+            lappend ::feeds [list $body $xb $yb 40]
+        }
+
+        # rail
+        set centre [expr {($left + $right) / 2}]
+        if {[lindex $previous 0] eq $rail} {
+            rect metal2 [lindex $previous 1] $top $left [expr {$top + 320}]
+            rect metal3 [lindex $previous 1] $top $left [expr {$top + 320}]
+        } else {
+            lappend ::feeds [list $rail $centre [expr {$top + 320}] 100]
+        }
+        set previous [list $rail $right]
+        dict lappend ::plates $rail [list $centre [expr {$top + 160}]]
+        lappend ::spans [list $plate $rail $left $right]
+    }
+    set ::rail_top [expr {$top + 320}]
+    set ::plate_bottom $bottom
+}
+
+# A metal3 bus above the rail straps joins every switch on one rail.
+proc switch_bus {net y} {
+    set xs {}
+    foreach span $::spans {
+        lassign $span plate rail left right
+        if {$rail ne $net} continue
+        rect metal3 $left $::rail_top $right $y
+        lappend xs $left $right
+    }
+    rect metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] [expr {$y + 320}]
+}
+
 # MIM ARRAYS
 proc mim {name w l nx ny} {
     load $name -silent
@@ -226,12 +411,12 @@ place nfet 4 0.5 1 0 IN VSS X VSS
 place nfet 4 0.5 1 1 INB VSS Y VSS
 place pfet 1 0.5 1 0 Y VHI X VHI
 place pfet 1 0.5 1 1 X VHI Y VHI
-place pfet 12 0.5 2 0 Y VHI OUTB VHI
-place nfet 6 0.5 1 0 Y VSS OUTB VSS
+place pfet 8 0.5 2 0 Y VHI OUTB VHI
+place nfet 2.5 0.5 1 0 Y VSS OUTB VSS
 place pfet 2 0.5 1 0 Y VHI YA VHI
 place nfet 1 0.5 1 0 Y VSS YA VSS
-place pfet 8 0.5 2 0 YA VHI OUT VHI
-place nfet 4 0.5 1 0 YA VSS OUT VSS
+place pfet 4 0.5 1 0 YA VHI OUT VHI
+place nfet 2.5 0.5 1 0 YA VSS OUT VSS
 leaf_end {IN OUT OUTB VIN VHI VSS}
 
 # LEVEL SHIFTER TO VNEG
@@ -240,11 +425,11 @@ place pfet 2 0.5 1 0 IN VIN INB VIN
 place nfet 1 0.5 1 0 IN VSS INB VSS
 place pfet 6 0.5 1 0 IN VIN X VIN
 place pfet 6 0.5 1 1 INB VIN Y VIN
-place pfet 12 0.5 2 0 X VIN OUT VIN
+place pfet 6 0.5 1 0 X VIN OUT VIN
 well_start
 place nfet 0.5 1 1 0 Y VNEG X VNEG
 place nfet 0.5 1 1 1 X VNEG Y VNEG
-place nfet 6 0.5 1 0 X VNEG OUT VNEG
+place nfet 4 0.5 1 0 X VNEG OUT VNEG
 well_end VIN
 leaf_end {IN OUT VIN VNEG VSS}
 
@@ -256,20 +441,6 @@ place pfet 4 0.5 1 0 VPOS T TM VHI
 place pfet 4 0.5 1 0 VIN TM VHI VHI
 leaf_end {VIN VPOS T VHI}
 
-# SWITCHES
-leaf_start pump_switches
-place pfet 40 0.5 4 0 G1P VIN T VHI
-place pfet 48 0.5 4 0 G2 VHI T VHI
-place pfet 40 0.5 4 0 G2 VPOS T VHI
-place pfet 60 0.5 6 0 G5 VIN B VIN
-place nfet 60 0.5 6 0 G1N T VIN VSS
-place nfet 20 0.5 4 0 G3 VSS T VSS
-well_start
-place nfet 56 0.5 8 0 G4 VSS B VNEG
-place nfet 40 0.5 4 0 G6 VNEG B VNEG
-well_end VIN
-leaf_end {T B VIN VSS VPOS VNEG VHI G1P G1N G2 G3 G4 G5 G6}
-
 # CAPACITORS
 # Cf is 79 units of 30 x 25 um: a 7 x 10 array and a column of 9.
 mim cf_main 30 25 7 10
@@ -277,11 +448,12 @@ mim cf_last 30 25 1 9
 mim cvhi 24.85 19.85 10 5
 
 # TOP CELL
-# Cf and Cvhi stand side by side below the row of leaf cells, top edges on y = 0, and the channel
-# of the top cell runs above the row. Each plate reaches its track through a metal4 vertical.
+# Cf and Cvhi stand side by side, top edges on y = 0. The switch row runs along Cf's top edge,
+# the row of leaf cells above it and the channel of the top cell above that. Gates, bodies and
+# rails reach their channel tracks through metal4 feeds that cross the leaf row.
 load pump_core -silent
-set xb -1800
-set xt -1000
+set xb1 -2200  ;# B vertical, 10 um of metal4 left of Cf
+set xb2 -200
 
 # Cf, top rows aligned, left edge on x = 0
 set main $::geo(cf_main)
@@ -308,8 +480,8 @@ foreach x [lrange $strips 0 end-1] {
 }
 set x [lindex $strips end]
 rect metal4 [expr {$x - 52}] [expr {$b_bar - 40}] [expr {$x + 52}] [expr {$last_bottom - 150}]
-rect metal4 [expr {$xt - 200}] $t_bar [expr {[lindex $stubs end] + 52}] [expr {$t_bar + 400}]
-rect metal4 [expr {$xb - 200}] [expr {$b_bar - 400}] [expr {[lindex $strips end] + 52}] $b_bar
+rect metal4 0 $t_bar [expr {[lindex $stubs end] + 52}] [expr {$t_bar + 400}]
+rect metal4 $xb1 [expr {$b_bar - 1000}] [expr {[lindex $strips end] + 52}] $b_bar
 
 # Cvhi right of Cf: VHI along its top edge, VIN along its bottom edge and up its left side
 set xvin [expr {$cf_right + 800}]
@@ -328,10 +500,45 @@ foreach x $strips { rect metal4 [expr {$x - 52}] [expr {$vin_bar - 40}] [expr {$
 rect metal4 [expr {$xvhi - 200}] $t_bar [expr {[lindex $stubs end] + 52}] [expr {$t_bar + 400}]
 rect metal4 [expr {$xvin - 200}] [expr {$vin_bar - 400}] [expr {[lindex $strips end] + 52}] $vin_bar
 
+# SWITCHES
+# place_switch: kind, total width, length, fingers, then gate, plate, rail and body nets
+set row_bottom 1150
+set row_x 0
+set row_top 0
+set switches {}
+set feeds {}
+set spans {}
+set plates {}
+place_switch pfet 36 0.5 6 G5 B VIN VIN
+switch_well_start
+place_switch nfet 24 0.5 4 G6 B VNEG VNEG
+place_switch nfet 34 0.5 5 G4 B VSS VNEG
+switch_well_end
+place_switch nfet 12 0.5 2 G3 T VSS VSS
+place_switch nfet 36 0.5 6 G1N T VIN VSS
+place_switch pfet 24 0.5 4 G1P T VIN VHI
+place_switch pfet 24 0.5 4 G2 T VPOS VHI
+place_switch pfet 48 0.5 8 G2 T VHI VHI
+switch_end
+
+# B bus from the B switches' plate straps to the B vertical; VIN bus over the rail straps,
+# which the isolated well's n-tap joins too
+set b_right [tcl::mathfunc::max {*}[lmap span $spans { expr {[lindex $span 0] eq "B" ? [lindex $span 3] : [continue]} }]]
+foreach layer {metal3 metal4} { rect $layer $xb1 $plate_bottom $b_right [expr {$plate_bottom + 320}] }
+rect metal4 $xb1 [expr {$b_bar - 1000}] $xb2 [expr {$plate_bottom + 320}]
+set vin_bus [expr {$rail_top + 200}]
+switch_bus VIN $vin_bus
+lassign $well_tap x y
+via via1 $x $y h
+rect metal2 [expr {$x - 50}] [expr {$y - 38}] [expr {$x + 50}] [expr {$vin_bus + 200}]
+via via2 $x [expr {$vin_bus + 140}]
+
+# T reaches the channel for the well selector beside the last switch.
+lappend feeds [list T $row_x $t_bar 40]
+
 # Leaf row; the drivers of the widest gate swings at 6 MHz stand nearest the switches
-set row_y [expr {$t_bar + 400 + 600 + 800}]
+set row_y [expr {$row_top + 3000}]
 set row {
-    Xsw pump_switches {T T B B VIN VIN VSS VSS VPOS VPOS VNEG VNEG VHI VHI G1P G1P G1N G1N G2 G2 G3 G3 G4 G4 G5 G5 G6 G6}
     Xwell well_select {VIN VIN VPOS VPOS T T VHI VHI}
     Xls1 lvlshift_pos {IN P1 OUT G1N OUTB G1P VIN VIN VHI VHI VSS VSS}
     Xls4 lvlshift_neg {IN P1 OUT G4 VIN VIN VNEG VNEG VSS VSS}
@@ -341,38 +548,68 @@ set row {
     Xdr5 lvlshift_pos {IN P2 OUTB G5 VIN VIN VHI VIN VSS VSS}
 }
 set x 0
-set row_top 0
-set exits {}
+set leaf_top 0
+set leaf_exits {}
 foreach {instance cell wiring} $row {
     set leaf [dict get $::leaves $cell]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $row_y
     set top [expr {$row_y + [dict get $leaf top]}]
     foreach {port net} $wiring {
-        lappend exits [list $net [expr {$x + [dict get $leaf exits $port]}] $top]
+        lappend leaf_exits [list $net [expr {$x + [dict get $leaf exits $port]}] $top]
     }
-    set row_top [expr {max($row_top, $top)}]
+    set leaf_top [expr {max($leaf_top, $top)}]
     set x [expr {$x + [dict get $leaf width] + 600}]
 }
 
-# The Cvhi verticals cross the row, so no exit column may come near them.
-foreach exit $exits {
-    foreach column [list $xvin $xvhi] {
-        if {abs([lindex $exit 1] - $column) < 400} { error "an exit column meets a Cvhi vertical" }
-    }
-}
-
-# Top channel; switching nets first, and the four plate nets above them in an order that keeps
-# each metal4 vertical off the tracks of the other side
-set nets {G1P G1N G4 G2 G6 G3 G5 P1 P2 P3 T B VSS VNEG VPOS VIN VHI}
-set wide {VSS VNEG VPOS T B VIN VHI}
-set stacks [dict create T $xt B $xb VIN $xvin VHI $xvhi]
+# Top channel; switching nets first, and the plate and supply nets above them
+set nets {G1P G1N G4 G2 G6 G3 G5 P1 P2 P3 T VSS VNEG VPOS VIN VHI}
+set wide {VSS VNEG VPOS T VIN VHI}
+set stacks [dict create VIN $xvin VHI $xvhi]
 # Tracks stand 1.5 um apart to keep the coupling between gate lines low.
-set y [expr {$row_top + 300}]
+set y [expr {$leaf_top + 300}]
 foreach net $nets {
     set half [expr {$net in $wide ? 100 : 30}]
     set y [expr {$y + $half}]
     dict set track $net $y
+    dict set halves $net $half
+    set y [expr {$y + $half + 300}]
+}
+
+# The leaf row slides right until no exit column meets a Cvhi vertical or passes a feed's
+# landing pad on a lower track.
+proc row_clash {shift} {
+    foreach exit $::leaf_exits {
+        lassign $exit net x
+        set x [expr {$x + $shift}]
+        foreach column [list $::xvin $::xvhi] {
+            if {abs($x - $column) < 400} { return 1 }
+        }
+        foreach feed $::feeds {
+            lassign $feed name xf
+            if {$name eq $net || ![dict exists $::track $name]} continue
+            if {[dict get $::track $name] > [dict get $::track $net]} continue
+            if {$x + 97 > $xf - 40 && $x - 97 < $xf + 140} { return 1 }
+        }
+    }
+    return 0
+}
+set shift -1
+for {set step 0} {$step < 2000} {incr step} {
+    if {![row_clash [expr {$step * 20}]]} { set shift [expr {$step * 20}]; break }
+}
+if {$shift < 0} { error "no leaf row position clears the feeds" }
+
+set x $shift
+set exits {}
+foreach {instance cell wiring} $row {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $row_y
+    set x [expr {$x + [dict get $::leaves $cell width] + 600}]
+}
+set exits [lmap exit $leaf_exits { lassign $exit net x top; list $net [expr {$x + $shift}] $top }]
+
+foreach net $nets {
+    set y [dict get $track $net]
+    set half [dict get $halves $net]
     set xs {}
     foreach exit $exits {
         lassign $exit name x top
@@ -380,6 +617,15 @@ foreach net $nets {
         rect metal3 [expr {$x - 37}] [expr {$top - 40}] [expr {$x + 37}] [expr {$y + 40}]
         via via2 $x $y
         lappend xs $x
+    }
+    foreach feed $feeds {
+        lassign $feed name x from width
+        if {$name ne $net} continue
+        rect metal4 [expr {$x - $width}] $from [expr {$x + $width}] [expr {$y + 44}]
+        rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 140}] [expr {$y + 40}]
+        via via3 $x $y
+        via via2 [expr {$x + 100}] $y
+        lappend xs [expr {$x - 40}] [expr {$x + 140}]
     }
     if {[dict exists $stacks $net]} {
         set x [dict get $stacks $net]
@@ -390,22 +636,25 @@ foreach net $nets {
     }
     set left [expr {[tcl::mathfunc::min {*}$xs] - 100}]
     rect metal2 $left [expr {$y - $half}] [expr {[tcl::mathfunc::max {*}$xs] + 100}] [expr {$y + $half}]
-    dict set label $net [list $left $y]
-    set y [expr {$y + $half + 300}]
+    dict set label $net [list metal2 [expr {$left + 60}] $y]
 }
 
-# Plate verticals on metal4
-rect metal4 [expr {$xt - 200}] $t_bar [expr {$xt + 200}] [expr {[dict get $track T] + 100}]
-rect metal4 [expr {$xb - 200}] [expr {$b_bar - 400}] [expr {$xb + 200}] [expr {[dict get $track B] + 100}]
+# Cvhi verticals on metal4
 rect metal4 [expr {$xvhi - 200}] $t_bar [expr {$xvhi + 200}] [expr {[dict get $track VHI] + 100}]
 rect metal4 [expr {$xvin - 200}] [expr {$vin_bar - 400}] [expr {$xvin + 200}] [expr {[dict get $track VIN] + 100}]
 flush_vias
 
 # LABELS
-foreach net $nets {
-    lassign [dict get $label $net] x y
-    box values [expr {$x + 40}] [expr {$y - 20}] [expr {$x + 80}] [expr {$y + 20}]
-    label $net c metal2
+# The supply and output ports sit on the rail plates of the switches that carry Cf's current
+# (S1N, S4, S2 and S6), so that the level above joins them there.
+foreach {net index} {VIN 1 VSS 0 VPOS 0 VNEG 0} {
+    dict set label $net [list metal4 {*}[lindex [dict get $plates $net] $index]]
+}
+dict set label B [list metal4 [expr {($xb1 + $xb2) / 2}] [expr {$b_bar - 500}]]
+foreach net [concat $nets B] {
+    lassign [dict get $label $net] layer x y
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c $layer
     if {$net in {VIN VSS VPOS VNEG P1 P2 P3}} {
         port make [expr {[lsearch {VIN VSS VPOS VNEG P1 P2 P3} $net] + 1}]
     }

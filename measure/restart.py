@@ -1,9 +1,9 @@
 import numpy as np
 
-from .startup import final_rails
+from .startup import final_rails, junction_forward_v
 from .waveform import MeasureError, command, crossings, read
 
-COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg")
+COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg", "top", "vhi", "bottom")
 VIN_GOOD = 2.0
 
 
@@ -53,6 +53,7 @@ def figures(time, columns, tail, period):
     final, margin = final_rails(time, columns, tail)
     return {
         "margin_mv": margin,
+        "junction_fwd_mv": 1e3 * junction_forward_v(columns),
         "iin_peak_ma": 1e3 * cycle_mean_peak(time, columns["iin"], stress_from, period),
         "iin_max_ma": 1e3 * columns["iin"][time >= stress_from].max(),
         "vin_min_mv": 1e3 * lowest_after_good(time, columns["vin"], restart_at),

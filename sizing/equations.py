@@ -37,15 +37,18 @@ def transfer_drop(load, f, cf):
 
 def vpos(vin, load, f, cf, c_out, vin_droop=0.0, charged=1.0):
     """Mean VPOS: Cf charged to VIN stacked on VIN, less the transfer drop, half the ripple and the VIN droop that
-    both the charge and the boost phase see."""
-    return vin + charged * (vin - vin_droop / 2) - vin_droop / 2 - transfer_drop(load, f, cf) - ripple(load, f, c_out) / 2
+    both the charge and the boost phase see. A charge phase restores only the fraction charged of the deficit
+    that the last delivery left, so the deficit settles at drop (1 - charged) / charged and the drop grows to
+    drop / charged; Cf never recharges from 0 V in steady state."""
+    return vin + (vin - vin_droop / 2) - vin_droop / 2 - transfer_drop(load, f, cf) / charged - ripple(load, f, c_out) / 2
 
 
 def vneg(vin, load, f, cf, c_out, vin_droop=0.0, sharing=0.0, charged=1.0):
     """Mean VNEG: Cf charged to VIN hung below ground, less the transfer drop, half the ripple, half the VIN droop
-    and the charge shared with the bottom plate's parasitic (a fraction of VIN)."""
-    held = charged * (vin - vin_droop / 2) * (1 - sharing)
-    return -(held - transfer_drop(load, f, cf) - ripple(load, f, c_out) / 2)
+    and the charge shared with the bottom plate's parasitic (a fraction of VIN). Incomplete charging grows the
+    transfer drop as in vpos."""
+    held = (vin - vin_droop / 2) * (1 - sharing)
+    return -(held - transfer_drop(load, f, cf) / charged - ripple(load, f, c_out) / 2)
 
 
 def rail_load(load, gate_charge, f):

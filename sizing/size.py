@@ -7,7 +7,10 @@ from . import characterise, equations
 WIDTH_RATIOS = {"s1n": 1.0, "s1p": 1.0, "s2": 1.0, "s3": 0.5, "s4": 1.0, "s5": 1.0, "s6": 0.5}
 
 # DRAWN CORE
-DRAWN_WIDTHS = {"s1n": 60.0, "s1p": 40.0, "s2": 40.0, "s3": 20.0, "s4": 56.0, "s5": 60.0, "s6": 40.0, "link": 48.0}
+DRAWN_WIDTHS = {"s1n": 36.0, "s1p": 24.0, "s2": 24.0, "s3": 12.0, "s4": 34.0, "s5": 36.0, "s6": 24.0, "link": 48.0}
+# The drawn widths are 0.6 of the first drawn core, the point of the model sweep at ff_hot with the largest
+# smallest relative margin over VPOS, VNEG, efficiency and ripple once the wiring resistance is counted.
+DRAWN_SCALE = 0.6
 DRAWN_FREQUENCY = 6e6
 DRAWN_CF_UNITS = 79
 DRAWN_CF_AREA = 30.0 * 25.0  # um2 per unit
@@ -141,8 +144,11 @@ def departures(devices, sized, reservoir):
               f"the gate edges between boosts and is refilled from T through the link in P2, so they do not discharge "
               f"Cpos. Without their share of the ripple bound f is {reservoir['frequency_mhz']:.2f} MHz, "
               f"rounded up"),
-        "s4": (f"{DRAWN_WIDTHS['s4']:g} um against {sized['s4_width_um']:.1f} um. It follows f, "
-               f"{reservoir['s4_width_um']:.1f} um without the gate share of the ripple bound, rounded up"),
+        "s4": (f"{DRAWN_WIDTHS['s4']:g} um against W_opt {sized['optimum_um']:.1f} um and "
+               f"{sized['s4_width_um']:.1f} um at the ripple bound. It is {DRAWN_SCALE:g} of the first drawn core, "
+               f"the model sweep's point of largest smallest margin at ff_hot. Nearer W_opt the model gains about "
+               f"3 points of efficiency but VNEG falls toward -1.88 V at slow switches, low capacitors and 85 C "
+               f"once the wiring resistance of the drawn paths is counted"),
         "s1n": (f"S1 is drawn as a {DRAWN_WIDTHS['s1n']:g} um NMOS and a {DRAWN_WIDTHS['s1p']:g} um PMOS, "
                 f"{drawn_s1:.1f} Ohm against {sized_s1:.1f} Ohm for the sized pair at the drawn S4 width. The NMOS "
                 f"carries the charge path once VHI is up, and the PMOS carries start-up while VHI equals VIN"),
@@ -165,7 +171,8 @@ def main():
         devices = characterise.run(corner)
         scale = devices.mim_density / characterise.run(characterise.Corner(corner.process, "nom", corner.temp)).mim_density
         found = solve(devices, corner, options.cf, scale)
-        print(f"{name}: f {found['frequency_mhz']:.2f} MHz{' (ripple bound)' if found['ripple_bound'] else ''}, "
+        print(f"{name}: W_opt {found['optimum_um']:.1f} um of S4")
+        print(f"  f {found['frequency_mhz']:.2f} MHz{' (ripple bound)' if found['ripple_bound'] else ''}, "
               f"W(S4) {found['s4_width_um']:.1f} um, switch loss {found['switch_loss_uw']:.1f} uW, {summary(found)}")
         print("  widths: " + ", ".join(f"{key} {value:.1f} um" for key, value in found["widths_um"].items()))
         print(f"  drawn core at {DRAWN_FREQUENCY / 1e6:g} MHz: {summary(drawn(devices, corner, scale))}")

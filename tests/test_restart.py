@@ -16,7 +16,8 @@ PERIOD = 2 / 6e6
 
 def restart_case(vpos_end=4.2, vneg_end=-2.0, enable=(2e-6, 3e-6)):
     """EN low between the two times (None for power-up), VIN back at 2.2 V 2 us after EN rises, rails settled
-    with exponential tails, and 5 mA pulses of 20 ns once per cycle into the pump."""
+    with exponential tails, 5 mA pulses of 20 ns once per cycle into the pump, and the plates parked inside
+    their wells with VHI on the higher of VIN and VPOS."""
     time = np.arange(0, 30e-6, 0.5e-9)
     columns = {"vdd": np.full_like(time, 3.3), "en": np.full_like(time, 1.8)}
     if enable:
@@ -30,6 +31,9 @@ def restart_case(vpos_end=4.2, vneg_end=-2.0, enable=(2e-6, 3e-6)):
     tail = np.exp(-time / 3e-6)
     columns["vpos"] = vpos_end + (4.4 - vpos_end) * tail
     columns["vneg"] = vneg_end + (-2.2 - vneg_end) * tail
+    columns["vhi"] = np.maximum(columns["vin"], columns["vpos"])
+    columns["top"] = columns["vin"].copy()
+    columns["bottom"] = np.zeros_like(time)
     return time, columns
 
 
@@ -77,6 +81,48 @@ def test_current_before_en_falls_is_left_out():
     assert restart.figures(time, columns, 1e-6, PERIOD)["iin_peak_ma"] == pytest.approx(0.3, rel=0.04)
 
 
+# JUNCTION BIAS
+
+def test_junction_of_safe_plates_is_zero():
+    time, columns = restart_case()
+    assert restart.figures(time, columns, 1e-6, PERIOD)["junction_fwd_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_bottom_plate_above_a_ramping_vin():
+    time, columns = restart_case()
+    boosts = (time > 3.5e-6) & (time < 4.5e-6) & (np.mod(time, PERIOD) > 0.5 * PERIOD)
+    columns["bottom"][boosts] = columns["vpos"][boosts] - columns["vin"][boosts]
+    # VPOS near 4.35 V at 3.5 us against VIN near 0.55 V puts B 3.25 V above VIN
+    expected = 1e3 * np.max(columns["vpos"][boosts] - 2 * columns["vin"][boosts])
+    found = restart.figures(time, columns, 1e-6, PERIOD)["junction_fwd_mv"]
+    assert found == pytest.approx(expected, abs=1.0) and 3000 < found < 3500
+
+
+@pytest.mark.parametrize("order", [("top", "bottom"), ("bottom", "top")])
+def test_junction_takes_the_larger_in_either_order(order):
+    time, columns = restart_case()
+    early = (time > 10e-6) & (time < 10.02e-6)
+    late = (time > 20e-6) & (time < 20.02e-6)
+    top, bottom = (early, late) if order[0] == "top" else (late, early)
+
+    # T 250 mV below VSS, and B 350 mV under VNEG
+    columns["top"][top] = -0.25
+    columns["bottom"][bottom] = columns["vneg"][bottom] - 0.35
+    assert restart.figures(time, columns, 1e-6, PERIOD)["junction_fwd_mv"] == pytest.approx(350.0, abs=0.5)
+
+
+def test_junction_counts_the_en_low_span():
+    time, columns = restart_case()
+    columns["top"][(time > 2.5e-6) & (time < 2.6e-6)] = -0.6
+    assert restart.figures(time, columns, 1e-6, PERIOD)["junction_fwd_mv"] == pytest.approx(600.0, abs=0.5)
+
+
+def test_vpos_above_vhi_counts():
+    time, columns = restart_case()
+    columns["vhi"][(time > 12e-6) & (time < 12.1e-6)] -= 0.42
+    assert restart.figures(time, columns, 1e-6, PERIOD)["junction_fwd_mv"] == pytest.approx(420.0, abs=0.5)
+
+
 # LOWEST VIN
 
 def test_lowest_vin_after_restart_ignores_en_low_and_ramp():
@@ -119,6 +165,11 @@ def test_en_that_never_rises_fails():
 def test_garbled_file_fails():
     with pytest.raises(MeasureError, match="not numbers"):
         read(CASES / "restart_garbled.txt", restart.COLUMNS)
+
+
+def test_file_without_the_plates_fails():
+    with pytest.raises(MeasureError, match="6 columns, expected 9"):
+        read(CASES / "restart_no_plates.txt", restart.COLUMNS)
 
 
 def test_command_reads_the_file_and_fails_without_it(tmp_path):

@@ -115,6 +115,13 @@ def known_devices():
         shifter_charge={"pos": 0.1e-12, "neg": 0.2e-12})
 
 
+def test_incomplete_charging_scales_the_transfer_drop_not_vin():
+    # drop 2 x 50 uA / (6 MHz x 120 pF) = 138.9 mV, halved ripple 1.5 x 50 uA / (6 MHz x 200 pF) / 2 = 31.25 mV
+    assert equations.vpos(2.2, 50e-6, 6e6, 120e-12, 200e-12, charged=0.5) == pytest.approx(4.4 - 0.27778 - 0.03125, abs=1e-5)
+    assert equations.vneg(2.2, 50e-6, 6e6, 120e-12, 200e-12, charged=0.5) == pytest.approx(-(2.2 - 0.27778 - 0.03125), abs=1e-5)
+    assert equations.vpos(2.2, 50e-6, 6e6, 120e-12, 200e-12) == pytest.approx(4.4 - 0.13889 - 0.03125, abs=1e-5)
+
+
 def test_gate_charge_per_rail_counts_each_edge():
     widths = {"s1n": 60, "s1p": 40, "s2": 40, "s3": 20, "s4": 56, "s5": 60, "s6": 40, "link": 48}
     found = size.gate_charges(known_devices(), widths)
@@ -125,7 +132,7 @@ def test_gate_charge_per_rail_counts_each_edge():
 
 def test_gate_charge_lowers_both_rails():
     devices = known_devices()
-    widths = dict(size.DRAWN_WIDTHS)
+    widths = {"s1n": 60, "s1p": 40, "s2": 40, "s3": 20, "s4": 56, "s5": 60, "s6": 40, "link": 48}
     loaded = size.budgets(devices, characterise.Corner(), widths, 6e6, 120e-12, 1.0)
     devices.gate_charge = {name: 0.0 for name in devices.gate_charge}
     devices.shifter_charge = {"pos": 0.0, "neg": 0.0}

@@ -66,8 +66,8 @@ def test_sized_optimum_as_a_factor_of_the_drawn_s4():
     # E = (200 uA)^2 (2 x 6000 + 8000 + 16000) / 4, Gamma = 4.5e-14 J/um / (9.2 x 6000 Ohm um x 120 pF)
     expected = (3.6e-4 / (2 * 4.5e-14 / (9.2 * 6000 * 120e-12))) ** (1 / 3)
     assert solved["optimum_um"] == pytest.approx(expected, rel=1e-9)
-    assert sweeps.optimum_factor(solved) == pytest.approx(expected / 56.0, rel=1e-9)
-    assert sweeps.optimum_factor({"optimum_um": 28.0}) == pytest.approx(0.5)
+    assert sweeps.optimum_factor(solved) == pytest.approx(expected / size.DRAWN_WIDTHS["s4"], rel=1e-9)
+    assert sweeps.optimum_factor({"optimum_um": 0.5 * size.DRAWN_WIDTHS["s4"]}) == pytest.approx(0.5)
 
 
 # GRID AND PRINTOUT

@@ -37,6 +37,9 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - VPOS ripple was 93.8 mV at tt and 105 mV at ff_hot in the pump bench. Besides the P2-start dip (16.6 mV), the S1 and S2 gate edges drew on VPOS between transfers, so the sawtooth fell as if loaded by 54.6 uA. With the 50 pF reservoir recharged through the link the dip is 9.3 mV and the slope matches 50 uA, and the pump bench gives 74.9 mV at tt and 84.8 mV at ff_hot. Along the way 10 pF with a 32 um link gave 88 mV and 30 pF gave 80.5 mV in the design deck. Letting S5 lead S2 was rejected without simulation, since T would rise about 3 V/ns before the link closes at start-up.
 - The startup measurement first left out the S1 PMOS source junction (VIN above VHI). A ramp deck showed 0.90 V there before the link and reservoir change and 0.12 to 0.19 V after, and junction_fwd_mv now includes it.
 - When the wire-load estimates and the bottom-plate capacitor left the schematic, T and B floated on junction capacitance alone through the 4 ns gaps. The S2, link and S5 gate edges at each P2 end lifted T 0.41 V above VHI and B 0.38 V above VIN, and the S3 and S6 edges dropped T to -0.27 V at each P3 end. junction_forward read 407.5, 423.2 and 499.2 mV at tt, ss_cold and ff_hot in the schematic startup bench, against 218, 187 and 264 mV with the estimates. The row is judged on the extracted core, which carries the drawn capacitance of T and B.
+- Driving each shifter output's PMOS and NMOS from separate latch nodes (X, Y and their inverses XB, YB) removed most of the crowbar (1.36 against 1.73 pC per period at ff and 85 C, one lvlshift_pos into 36 and 72 um of gate at VHI = 4.4 V, design deck), but it put every switch-off edge behind the slow latch rise. In the VIN-to-VIN copy at ss and -20 C the PMOS switch-off (OUTB to 90%) moved from 0.85 to 2.13 ns, about 1.3 ns off the S1/S5 gap. It was not kept. The outputs still turn their switches off from the fast latch fall, and the devices that turn a switch on are kept weak instead (3 to 4 um), which gives 1.39 pC at ss and 1.32 pC at ff with the switch-off times unchanged within 0.05 ns.
+- A series OUTB pull-down (IN and a late copy of Y) saved only 10% and slowed OUTB's fall to 2.6 ns at ss in the VIN-to-VIN copy. Latch pull-ups of 2 um raised the charge (1.67 against 1.55 pC at ss), because the fight with the pull-downs grew faster than the edges shortened. Neither was kept.
+- A 4 um pfet drawn as two 2 um fingers stopped ngspice at ff and 85 C (BSIM4 check: Pclm negative in bin 47 of pfet_g5v0d10v5). It is drawn as one finger.
 
 ## Switch-gate gaps
 
@@ -46,11 +49,16 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 - Counting the gate charge in each rail's load (4.9 to 5.0 pC per two periods on VPOS, 3.3 pC on VNEG) moves the ripple bound from 5.62 to about 7.8 MHz, since the gate charge takes 0.75 Qg/C of the ripple budget whatever the frequency. The drawn 6 MHz is kept, because the 50 pF VHI reservoir carries the gate edges between boosts, and `python3 -m sizing.size` prints this departure and its reason with the others.
 
+- The sizing equations took incomplete charging as a fraction of VIN, as if Cf recharged from 0 V every cycle. In steady state a charge phase restores the fraction charged of the deficit that the last delivery left, so the transfer drop grows to drop / charged and VIN is untouched. With the narrower switches the old form gave VNEG -1.725 V for the drawn core at the worst VNEG corner, against -1.847 V now (`python3 -m sizing.size`, hand equations with VIN 2% low). The model, which steps the exponential charging, loses 9 mV of VNEG at tt between the first drawn widths and 0.6 of them, in line with the corrected form.
+
 ## Restart and crossings
 
 - In the restart case with EN low for 1 us, VPOS falls from 4.2 to 3.6 V, although the 50 uA load accounts for only 0.25 V. The rest flows back through the pump into VIN (up to 0.38 mA) and out through the LDO's discharge NMOS. The shifters still switch with VHI at VPOS while VIN restarts, and VPOS is back at 4.0 V 2 us after EN rises, so the EN-low discharge of the plan was not built.
 - A crossing run with `--corner` alone moved every startup row onto the crossing, including the one that sets vdd = 3.6 V, so a 3.0 V crossing also ran at 3.6 V. `crossings/run.py` now pins the startup bench with `--at vdd=` and `--at vdig=` of the crossing.
 - Once the drawn core's layout key was in the configuration, `signoff sim` simulated the extracted core in the crossing runs that started after it. The two runs that picked it up were stopped and rerun, and `crossings/run.py` passes `--schematic` in every run, so that one table holds one view.
+- A restart with both outputs charged and unloaded (restart case 3, EN low for 20 us) forward-biased B against VIN by 1174 mV at tt (`signoff sim signoff/agapump.toml restart --corner tt --at case=3`, extracted capacitance). While EN is low VIN falls to 0 V, VPOS stays at 3.83 V, VNEG at -2.10 V and B near -0.8 V. When EN rises the clock generator starts as soon as VIN passes its logic threshold, and the first boost at VIN = 1.46 V drives B about VPOS - 2 VIN above VIN, into S5's VIN n-well. Holding P1 until VIN is near 2.0 V keeps VPOS - 2 VIN, and so B - VIN, below 0.4 V for the preset outputs.
+- The power-good for this (`vin_good`) compares a 4:6:1 divider of VIN (60 kOhm units of res_high_po) against VREF with a PMOS pair, and an NMOS shorts the bottom unit while VIN is low. A slow triangle on VIN (design deck, schematic) gives rising and falling thresholds of 2.009 and 1.871 V at tt, 2.010 and 1.869 V at ss_cold and 2.006 and 1.874 V at ff_hot, for 6.2 uA from VDD (with its EN receiver) and 3.7 uA from VIN at tt.
+- With the power-good joined to the pump's EN in agapump, the startup bench still passed at tt (margin 176 mV, t90 3.43 us, junction_forward 268 mV against 219 mV before, `signoff sim signoff/agapump.toml startup --corner tt`, extracted capacitance). In restart case 3 the junction bias after EN rises fell to 169 mV at tt. That run is not valid, however, because its operating point failed. With the pump's enable inside a loop through VIN and the comparator, gmin and source stepping fail in every deck with preset outputs (restart, idle), and the transient operating point that ngspice falls back to drops the preset (VPOS started at 2.45 V). A buffer, a series resistor or a `.nodeset` on the enable each helped on one layout build and not on the next. The power-good is therefore not joined in agapump yet, and the restart_junction row stays unmet.
 
 ## Pump core layout
 
@@ -71,6 +79,43 @@ The extracted core lost far more efficiency than its T and B capacitance explain
 - Attempt 1, the first clean layout: 54.90% at tt.
 - Attempt 2: lvlshift_pos for S1 and lvlshift_neg for S4 (the 6 MHz gate drivers with the widest swing) moved next to their switches, switching nets took the tracks nearest the devices, and the top tracks went to 1.5 um spacing. The supply current fell to 450.9 uA, which gave 56.08% at tt and 54.81% at ff_hot, a miss.
 - Attempt 3: straps run only from their vias to their riser, risers narrowed to 0.37 um and switching tracks to 0.3 um. The supply current fell to 447.1 uA, which gives 57.01% at tt, 57.93% at ss_cold and 55.74% at ff_hot. The row is met, with 0.74 points to spare at ff_hot. More margin needs a denser shifter layout (shared wells and shorter inner nets).
+
+### Power paths of the switches
+
+The switches no longer sit in a leaf cell. They stand in a row of their own along Cf's top edge (`place_switch` lines in `layout/pump_core.tcl`), drawn for the narrower widths of the switch rework: S1P 24 um, S1N 36, S2 24, S5 36, S3 12, S4 34 and S6 24 um, with the 48 um link. Fingers are 6 um wide (6.8 um in S4, whose 34 um does not divide into 6 um fingers on the grid).
+
+- Every finger carries a via1 strip along its whole length up to a 0.44 um metal2 column. Rail columns rise to a 1.6 um strap above the ring and plate columns fall to a strap below it. Each strap holds metal2, metal3 and metal4 joined by via2 and via3 arrays side by side, since Magic cannot stack those two cuts.
+- The plate straps of S3, S1N, S1P, S2 and the link drop on metal4 straight onto the T bar. Those of S5, S6 and S4 join a 1.6 um metal3 and metal4 B bus that runs into a 10 um metal4 vertical down Cf's left side to a 5 um B bar.
+- VIN, VSS, VPOS and VNEG are ports on the rail straps of S1N, S4, S2 and S6. S5, S1N and S1P share a metal3 VIN bus above the rail straps, which the isolated well's n-tap joins, and S4 and S3 share their VSS strap. The shifters reach the same nets through the channel tracks and metal4 feeds, so no switch current passes a leaf track.
+- Gates leave on metal1 through the ring's left side and bodies on the right side, each up a via1, via2 and via3 stack to a 0.4 um metal4 feed that crosses the leaf row to its channel track. The leaf row slides right until no exit column meets a feed's landing pad.
+
+The first build of this drawing passed KLayout and Magic DRC and netgen LVS (`signoff run signoff/pump_core.toml --only drc,lvs`). The core takes 198,507 um2 (the area figure of `signoff run signoff/pump_core.toml`), 14,073 um2 less than before, because the switch leaf left the leaf row. The only failure met was in the script itself, where a procedure named `switch` hid Tcl's own command of that name. It is now `place_switch`.
+
+The core bench now also prints core_efficiency_pct, the power into both loads over the power drawn through a 0 V meter between the LDO and the core's VIN, averaged over 12 to 16 us. It leaves out the clock generator, since the bench drives P1, P2 and P3 from sources.
+
+`make rc` runs the core bench on both extractions at tt and ff_hot and prints the table below (`python3 -m rc.table`). The resistance-and-capacitance configuration is `rc/pump_core_rc.toml`, outside CI. Its last run gave:
+
+| corner | view | VPOS | VNEG | efficiency |
+|---|---|---|---|---|
+| tt | extracted capacitance | 4.136 V | -1.959 V | 65.66% |
+| tt | extracted resistance and capacitance | 4.120 V | -1.947 V | 65.63% |
+| ff_hot | extracted capacitance | 4.110 V | -1.930 V | 64.58% |
+| ff_hot | extracted resistance and capacitance | 4.096 V | -1.918 V | 64.58% |
+
+- The wiring now costs 15 mV of VPOS and 13 mV of VNEG at tt, and 15 and 12 mV at ff_hot, against 85 and 72 mV, and 81 and 69 mV, in the former drawing. That is within the 20 mV aim on each rail, and the efficiency moves by at most 0.03 points.
+- An earlier pass of the same four runs, made before the level-shifter and LDO rework in the working tree reached the decks, gave 4.119 and -1.945 V with 60.62% at tt (capacitance only) against 4.104 and -1.932 V with 60.85% (with resistance), and 4.089 and -1.912 V with 59.08% against 4.075 and -1.900 V with 59.33% at ff_hot. The losses on the rails were the same, while the resistance-and-capacitance view read 0.2 points more efficient. We have not traced that.
+
+The path resistance of each phase was taken from the model bench's switch deck (`benches/model/switches.sp`, 20 mV across each closed switch, VIN 2.2 V, VPOS 4.2 V, VNEG -2.0 V), run through `model.extract.simulate` on both tt netlists of the earlier pass. The path figure is the difference between the two views.
+
+| phase | switches | on-resistance, extracted capacitance | with resistance | path | share |
+|---|---|---|---|---|---|
+| P1 | S1 + S4 | 106.8 + 112.3 = 219.1 Ohm | 136.3 + 129.3 = 265.6 Ohm | 46.5 Ohm | 21% |
+| P2 | S2 + S5 | 202.2 + 297.1 = 499.3 Ohm | 252.5 + 324.1 = 576.6 Ohm | 77.3 Ohm | 15.5% |
+| P3 | S3 + S6 | 250.9 + 77.7 = 328.6 Ohm | 296.2 + 92.7 = 388.9 Ohm | 60.3 Ohm | 18% |
+
+- On this reading every phase is over the 15% budget, although the rails lose only 13 to 15 mV. The deck holds T at the net's named node, which the extraction puts at the T label on the channel track. That adds the T feed to the well selector (a single via stack and about 55 um of 0.4 um metal4, which carry no plate current), so the T-side figures (S1, S2, S3) are high by about that much. The B-side switches read 15 to 27 Ohm. Moving the T label onto the T bar next to S1N would give a fair reading. This was not run.
+
+The whole pump bench on the new drawing (`signoff sim signoff/agapump.toml pump --corner ff_hot`, extracted capacitance) gives VPOS 4.091 V, VNEG -1.913 V, efficiency 56.73%, ripple 80.4 mV and rejection 30.5 dB at 50 uA. At 100 uA VPOS reads 3.846 V, a miss of the 3.9 V stretch row, which the narrower switches cost (3.946 V with the former widths).
 
 ## Model
 
@@ -100,3 +145,4 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
 
 - The run of d21d2f3 took 30.7 min on 8 cores, with the 100 uA pump case, start-up and restart already shortened and the faults aimed at ldo_loop and LVS.
 - The run of c63ab1c adds the model bench (three runs of 2.3 to 4.9 min, the transistor pump run beside the block decks) and its fault (3.0 min at the end). The longest project rows now run first, and the two configurations run side by side. It took 43.7 min, but every run common to both took 1.5 times as long (288 against 191 run-minutes, and one clockgen run alone took 114 s against 66 s under full load before), so the machine was slower. At the earlier speed the run would take about 29 min. The CI time stays in `signoff/pending` with this figure.
+- The clockgen bench ran with its time step capped at its 0.05 ns print step, because ngspice takes the print step as the largest step when none is given. Its 63 runs took 83 of the 217 run-minutes of the run of 615630c. The cap is now 0.2 ns. On the schematic core at tt with VNEG from 0 V (the run of `signoff sim signoff/agapump.toml clockgen --corner tt --samples 0 --schematic`, rerun by hand with each cap), gap_min_ns and gap_switch_min_ns read 4.0793 and 3.6866 ns at 0.05 ns (55.0 s), 4.0765 and 3.6839 ns at 0.1 ns (36.3 s), 4.0753 and 3.6827 ns at 0.2 ns (26.6 s) and 4.0766 and 3.6840 ns at 0.5 ns (20.8 s). No gap moves by more than 5 ps, so the span and the EN events are kept and 0.2 ns is taken for half the run time.
