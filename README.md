@@ -31,38 +31,37 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations (`signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 8bb61a9 with an empty HOME (27.1 min on 8 cores). It ended with SIGNOFF PASS for `signoff run signoff/pump_core.toml` and SIGNOFF OPEN for `signoff run signoff/agapump.toml`, whose one open row, restart_junction, is listed in `signoff/pending` (figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
-| VPOS at 50 uA | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | pump | extracted core |
-| VNEG at 50 uA | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | pump | extracted core |
-| efficiency from VIN | at least 55% | 57.0% | 57.9% | 55.7% | pump | extracted core |
-| VPOS ripple | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | pump | extracted core |
-| supply rejection at 50 kHz | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | pump | extracted core |
-| VPOS at 100 uA (stretch) | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | pump | extracted core |
-| start-up margin from ground | at least 0 mV | 176 mV | 198 mV | 149 mV | startup | extracted core |
-| start-up time to 90% (stretch) | at most 30 us | 3.43 us | 4.10 us | 2.93 us | startup | extracted core |
-| start-up junction forward bias | at most 400 mV | 219 mV | 194 mV | 311 mV | startup | extracted core |
-| start-up with 1.62 V logic | at least 0 mV |  |  | 149 mV | startup | extracted core |
-| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | 200 mV | | startup | extracted core |
-| restart margin, three cases | at least 0 mV | 176 mV | 198 mV | 149 mV | restart | extracted core |
-| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | ldo_loop | schematic |
-| LDO loop gain at 50 kHz, 245 uA | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
-| LDO output, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc | schematic |
-| clock gap, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | clockgen | schematic clock generator, extracted core as load |
-| switch-gate gap, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | clockgen | extracted core |
-| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | clockgen | extracted core |
-| supply current, outputs unloaded | at most 400 uA | 312 uA | | | idle | extracted core |
-| core VNEG, core bench alone | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | pump_core | extracted core |
-| model VPOS against the transistors | at most 3% | 0.12% | 0.12% | 0.13% | model | model and extracted core |
-| model VPOS at 50 uA | at least 3.9 V | 4.160 V | 4.182 V | 4.133 V | model | model |
-| model VNEG at 50 uA | at most -1.8 V | -1.975 V | -1.997 V | -1.947 V | model | model |
-| model efficiency (transistors beside it) | none | 56.1% (57.0%) | 57.1% (57.9%) | 54.7% (55.7%) | model | model |
+| VPOS at 50 uA | at least 3.9 V | 4.135 V | 4.155 V | 4.111 V | pump | extracted core |
+| VNEG at 50 uA | at most -1.8 V | -1.959 V | -1.981 V | -1.931 V | pump | extracted core |
+| efficiency from VIN | at least 55% | 62.7% | 63.4% | 61.8% | pump | extracted core |
+| VPOS ripple | at most 100 mV | 66.9 mV | 59.8 mV | 75.8 mV | pump | extracted core |
+| supply rejection at 50 kHz | at least 22 dB | 29.3 dB | 27.9 dB | 30.5 dB | pump | extracted core |
+| VPOS at 100 uA (stretch) | at least 3.9 V | 3.908 V | 3.942 V | 3.866 V, **missed** | pump | extracted core |
+| start-up margin from ground | at least 0 mV | 159 mV | 181 mV | 131 mV | startup | extracted core |
+| start-up time to 90% (stretch) | at most 30 us | 4.76 us | 5.60 us | 3.94 us | startup | extracted core |
+| start-up junction forward bias | at most 400 mV | 202 mV | 191 mV | 275 mV | startup | extracted core |
+| start-up with 1.62 V logic | at least 0 mV |  |  | 131 mV | startup | extracted core |
+| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | 182 mV | | startup | extracted core |
+| restart margin, four cases | at least 0 mV | 159 mV | 181 mV | 131 mV | restart | extracted core |
+| restart junction forward bias, four cases | at most 400 mV | 1187 mV, **missed** | 801 mV, **missed** | 1093 mV, **missed** | restart | extracted core |
+| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 68.9 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
+| LDO loop gain at 50 kHz, pump load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
+| LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.194 to 2.210 V over the three corners | | | ldo_dc | schematic |
+| clock gap, 20 samples a corner | at least 2 ns | 3.61 to 4.96 ns over the three corners | | | clockgen | schematic clock generator, extracted core as load |
+| switch-gate gap, 20 samples a corner | at least 2 ns | 2.99 to 4.27 ns over the three corners | | | clockgen | extracted core |
+| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.51 ns | 4.16 ns | 3.02 ns | clockgen | extracted core |
+| supply current, outputs unloaded | at most 400 uA | 286 uA | | | idle | extracted core |
+| model VPOS against the transistors | at most 3% | 0.06% | 0.06% | 0.07% | model | model and extracted core |
+| model VPOS at 50 uA | at least 3.9 V | 4.133 V | 4.153 V | 4.108 V | model | model |
+| model VNEG at 50 uA | at most -1.8 V | -1.965 V | -1.987 V | -1.938 V | model | model |
 
-The drawn core takes 212,580 um2 with 10,575 fF of extracted wiring capacitance, of which about 7.6 pF is metal4 over metal3 inside the MIM units that Magic most likely counts beside the MIM devices (design notes). DRC (KLayout and Magic) finds no error, and netgen's LVS matches. All three planted faults are caught in the same run: the LDO's nulling resistor at a tenth of its length fails ldo_phase_margin (30.7 deg at 10 uA at tt), Cneg drawn with 11 MIM units for 110 fails model_vneg (the model reads -1.634 V at ff_hot and misses -1.8 V at every corner), and an open S6 gate in the layout script fails LVS.
+The restart junction row misses in the restarts with charged outputs: the pump starts switching while VIN is still ramping, and B rises above VIN (S5's p+ drain in its VIN n-well). The VIN power-good cell (`vin_good`, in `ldo_good`) that holds the pump until VIN reaches 2.0 V is drawn as a schematic but not joined, because with it the operating point of every deck with preset outputs fails (design notes). The 100 uA stretch row misses at ff_hot since the switches were narrowed to 0.6 of their former widths for efficiency.
 
-The efficiency row is the tightest, with 0.7 points to spare at ff_hot. The whole `.ci/run` took 43.7 min on 8 cores against the 30-minute aim, which stays in `signoff/pending`: every run that it shares with the 30.7 min run of d21d2f3 took 1.5 times as long on the machine of this run. The crossings outside CI are recorded in `doc/crossings.md`, and every finding of the plan review in `doc/design_review.rst`.
+`make rc` runs the core bench on the extraction with wire and via resistance beside the capacitance-only one. On the redrawn core it loses 15 mV of VPOS, 12 to 13 mV of VNEG and at most 0.03 points of efficiency at tt and ff_hot (design notes). The core takes 198,507 um2. DRC (KLayout and Magic) finds no error, netgen's LVS matches, and the three planted faults are caught in the same run. The crossings outside CI in `doc/crossings.md` and the curves were not rerun on this design point.
 
 ## Model
 
@@ -85,6 +84,7 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
 | `make` | netlists the xschem cells, draws the pump core and runs the whole circuit at typical: start-up from both rails at ground |
 | `make layout` | draws the pump core from `layout/pump_core.tcl` into `build/layout/pump_core.gds` |
 | `make test` | the test command of CI: pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make rc` | runs the core bench on the resistance-and-capacitance extraction and on the capacitance-only one at tt and ff_hot, and prints VPOS, VNEG and efficiency for both |
 | `make crossings` | runs each block's shortest bench at the four crossing corners outside CI (`doc/crossings.md`) |
 | `make curves` | draws the datasheet's start-up and LDO loop curves (`doc/startup.png`, `doc/ldo_loop.png`) with matplotlib from the runs that `make signoff` leaves in `build/signoff/agapump/spec` |
 | `make sweeps` | runs the model bench at tt and ff_hot, then the model over frequency, switch width and load (`build/sweeps/*.csv`, `doc/model_sweeps.png`, `doc/model_load.png`) |

@@ -146,3 +146,4 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
 - The run of d21d2f3 took 30.7 min on 8 cores, with the 100 uA pump case, start-up and restart already shortened and the faults aimed at ldo_loop and LVS.
 - The run of c63ab1c adds the model bench (three runs of 2.3 to 4.9 min, the transistor pump run beside the block decks) and its fault (3.0 min at the end). The longest project rows now run first, and the two configurations run side by side. It took 43.7 min, but every run common to both took 1.5 times as long (288 against 191 run-minutes, and one clockgen run alone took 114 s against 66 s under full load before), so the machine was slower. At the earlier speed the run would take about 29 min. The CI time stays in `signoff/pending` with this figure.
 - The clockgen bench ran with its time step capped at its 0.05 ns print step, because ngspice takes the print step as the largest step when none is given. Its 63 runs took 83 of the 217 run-minutes of the run of 615630c. The cap is now 0.2 ns. On the schematic core at tt with VNEG from 0 V (the run of `signoff sim signoff/agapump.toml clockgen --corner tt --samples 0 --schematic`, rerun by hand with each cap), gap_min_ns and gap_switch_min_ns read 4.0793 and 3.6866 ns at 0.05 ns (55.0 s), 4.0765 and 3.6839 ns at 0.1 ns (36.3 s), 4.0753 and 3.6827 ns at 0.2 ns (26.6 s) and 4.0766 and 3.6840 ns at 0.5 ns (20.8 s). No gap moves by more than 5 ps, so the span and the EN events are kept and 0.2 ns is taken for half the run time.
+- The whole `.ci/run` on a clean clone of 8bb61a9 with an empty HOME took 27.1 min on 8 cores and ended with SIGNOFF PASS for pump_core and SIGNOFF OPEN for agapump, whose one open row, restart_junction, is in `signoff/pending`. Run-minutes by bench, as the span of each run folder's file times: clockgen 35.6 (63 runs), restart 65.0 (12 runs, 9 before), pump 35.0, startup 27.3, model 7.4, idle 3.1, ldo_dc and ldo_loop under 1, and the two faults 2.6. The clockgen step cap paid for the three restart runs of the new case.
