@@ -47,21 +47,28 @@ proc bbox_of {layer} {
 # The kit draws the device and its guard ring. Gate contacts sit below the channel and the fingers
 # rise on metal1 to horizontal metal2 straps above the ring: source, drain, then body when it is
 # not tied to the source.
-proc mos {kind w l nf tied} {
-    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}_[expr {$tied ? {s} : {b}}]"]
-    if {[info exists ::geo($name)]} { return $name }
+# The kit draws the device into a new cell, which stays the edit cell. Returned: its ring box, its
+# diffusion contact box, its poly contact box and the finger pitch.
+proc kit_mos {name kind w l nf viagl} {
     load $name -silent
     box values 0 0 0 0
 
     # The kit's w is the width of one finger, not of the device.
     set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w [expr {$w / double($nf)}] l $l nf $nf topc 0 botc 1 viagl 100 viagr 100]]
+        [list w [expr {$w / double($nf)}] l $l nf $nf topc 0 botc 1 viagl $viagl viagr 100]]
     sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
-    lassign [property FIXED_BBOX] rx1 ry1 rx2 ry2
-    lassign [bbox_of [expr {$kind eq "pfet" ? "mvpdc" : "mvndc"}]] dx1 dy1 dx2 dy2
-    lassign [bbox_of pc] gx1 gy1 gx2 gy2
+    set ring [property FIXED_BBOX]
+    set contacts [bbox_of [expr {$kind eq "pfet" ? "mvpdc" : "mvndc"}]]
+    set gate [bbox_of pc]
     set pitch [expr {round(($l + 0.29) * 200)}]
-    if {$dx1 + 17 + $nf * $pitch != $dx2 - 17} { error "$name: unexpected finger pitch" }
+    if {[lindex $contacts 0] + 17 + $nf * $pitch != [lindex $contacts 2] - 17} { error "$name: unexpected finger pitch" }
+    return [concat $ring $contacts $gate $pitch]
+}
+
+proc mos {kind w l nf tied} {
+    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}_[expr {$tied ? {s} : {b}}]"]
+    if {[info exists ::geo($name)]} { return $name }
+    lassign [kit_mos $name $kind $w $l $nf 100] rx1 ry1 rx2 ry2 dx1 dy1 dx2 dy2 gx1 gy1 gx2 gy2 pitch
     set hw [expr {max($rx2 + 96, 420)}]
     set yc [expr {($dy1 + $dy2) / 2}]
     set yg [expr {($gy1 + $gy2) / 2}]
@@ -220,16 +227,7 @@ proc stack {x y} {
 proc power_mos {kind w l nf} {
     set name [string map {. p} "power_${kind}_w${w}_l${l}_f${nf}"]
     if {[info exists ::geo($name)]} { return $name }
-    load $name -silent
-    box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w [expr {$w / double($nf)}] l $l nf $nf topc 0 botc 1 viagl 0 viagr 100]]
-    sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
-    lassign [property FIXED_BBOX] rx1 ry1 rx2 ry2
-    lassign [bbox_of [expr {$kind eq "pfet" ? "mvpdc" : "mvndc"}]] dx1 dy1 dx2 dy2
-    lassign [bbox_of pc] gx1 gy1 gx2 gy2
-    set pitch [expr {round(($l + 0.29) * 200)}]
-    if {$dx1 + 17 + $nf * $pitch != $dx2 - 17} { error "$name: unexpected finger pitch" }
+    lassign [kit_mos $name $kind $w $l $nf 0] rx1 ry1 rx2 ry2 dx1 dy1 dx2 dy2 gx1 gy1 gx2 gy2 pitch
     set yg [expr {($gy1 + $gy2) / 2}]
     set yb [expr {$ry2 - 500}]
     set xg [expr {$rx1 - 100}]
@@ -599,7 +597,6 @@ for {set step 0} {$step < 2000} {incr step} {
 if {$shift < 0} { error "no leaf row position clears the feeds" }
 
 set x $shift
-set exits {}
 foreach {instance cell wiring} $row {
     box values 0 0 0 0
     getcell $cell child 0 0 parent $x $row_y
