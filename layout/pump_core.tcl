@@ -138,20 +138,10 @@ proc place {kind w l nf flip gate source drain body} {
 
 # Isolated p-well: deep n-well with a 2.1 um n-well ring and its n-tap, p-well inside.
 # The ring stands 3 um clear of the devices and 4.6 um clear of any other n-well.
-proc well_start {} {
-    dict set ::leaf well [expr {[dict get $::leaf x] + 480}]
-    dict set ::leaf x [expr {[dict get $::leaf x] + 1080}]
-    dict set ::leaf ring 0
-}
-
-proc well_end {net} {
-    set x1 [dict get $::leaf well]
-    set x2 [expr {[dict get $::leaf x] - 440 + 600}]
-    set y1 -600
-    set y2 [expr {[dict get $::leaf ring] + 600}]
+# Deep n-well with its n-tap ring. The kit's ring fills its inside with p-well, so the n-well ring
+# is painted after it.
+proc isolated_well {x1 y1 x2 y2} {
     rect dnwell $x1 $y1 $x2 $y2
-
-    # The kit's ring fills its inside with p-well, so the n-well ring is painted after it.
     tech unlock *
     box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
     sky130::guard_ring [expr {($x2 - $x1 - 300) / 200.0}] [expr {($y2 - $y1 - 300) / 200.0}] \
@@ -163,6 +153,20 @@ proc well_end {net} {
     rect nwell [expr {$x1 - 120}] [expr {$y2 - 300}] [expr {$x2 + 120}] [expr {$y2 + 120}]
     rect nwell [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x1 + 300}] [expr {$y2 + 120}]
     rect nwell [expr {$x2 - 300}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y2 + 120}]
+}
+
+proc well_start {} {
+    dict set ::leaf well [expr {[dict get $::leaf x] + 480}]
+    dict set ::leaf x [expr {[dict get $::leaf x] + 1080}]
+    dict set ::leaf ring 0
+}
+
+proc well_end {net} {
+    set x1 [dict get $::leaf well]
+    set x2 [expr {[dict get $::leaf x] - 440 + 600}]
+    set y1 -600
+    set y2 [expr {[dict get $::leaf ring] + 600}]
+    isolated_well $x1 $y1 $x2 $y2
     set y [expr {$y2 - 150}]
     rect metal2 [expr {$x1 + 250}] [expr {$y - 30}] [expr {$x1 + 480}] [expr {$y + 30}]
     via via1 [expr {$x1 + 300}] $y h
@@ -287,18 +291,7 @@ proc switch_well_end {} {
         set top [expr {max($top, [dict get $device y] + [dict get $::geo([dict get $device cell]) top])}]
     }
     set y2 [expr {$top + 600}]
-    rect dnwell $x1 $y1 $x2 $y2
-    tech unlock *
-    box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-    sky130::guard_ring [expr {($x2 - $x1 - 300) / 200.0}] [expr {($y2 - $y1 - 300) / 200.0}] \
-        [dict merge $sky130::ruleset {plus_diff_type mvnsd plus_contact_type mvnsc sub_type pwell
-            guard_sub_surround 0 viagt 100}]
-    tech revert
-    property FIXED_BBOX {}
-    rect nwell [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y1 + 300}]
-    rect nwell [expr {$x1 - 120}] [expr {$y2 - 300}] [expr {$x2 + 120}] [expr {$y2 + 120}]
-    rect nwell [expr {$x1 - 120}] [expr {$y1 - 120}] [expr {$x1 + 300}] [expr {$y2 + 120}]
-    rect nwell [expr {$x2 - 300}] [expr {$y1 - 120}] [expr {$x2 + 120}] [expr {$y2 + 120}]
+    isolated_well $x1 $y1 $x2 $y2
     set ::well_tap [list [expr {$x1 + 300}] [expr {$y2 - 150}]]
     set ::row_x [expr {$x2 + 920}]
 }
