@@ -8,8 +8,9 @@ WIDTH_RATIOS = {"s1n": 1.0, "s1p": 1.0, "s2": 1.0, "s3": 0.5, "s4": 1.0, "s5": 1
 
 # DRAWN CORE
 DRAWN_WIDTHS = {"s1n": 36.0, "s1p": 24.0, "s2": 24.0, "s3": 12.0, "s4": 34.0, "s5": 36.0, "s6": 24.0, "link": 48.0}
-# The drawn widths are 0.6 of the first drawn core, the point of the model sweep at ff_hot with the largest
-# smallest relative margin over VPOS, VNEG, efficiency and ripple once the wiring resistance is counted.
+# The drawn widths are 0.6 of the first drawn core. On the model sweep at ff_hot (first drawn core's block
+# figures) the smallest relative margin peaks near 0.75, where VPOS and efficiency cross at about 5.8%, but
+# efficiency there is 59%; 0.6 keeps 61.9% for 5.4% of VPOS margin.
 DRAWN_SCALE = 0.6
 DRAWN_FREQUENCY = 6e6
 DRAWN_CF_UNITS = 79
@@ -146,9 +147,9 @@ def departures(devices, sized, reservoir):
               f"rounded up"),
         "s4": (f"{DRAWN_WIDTHS['s4']:g} um against W_opt {sized['optimum_um']:.1f} um and "
                f"{sized['s4_width_um']:.1f} um at the ripple bound. It is {DRAWN_SCALE:g} of the first drawn core, "
-               f"the model sweep's point of largest smallest margin at ff_hot. Nearer W_opt the model gains about "
-               f"3 points of efficiency but VNEG falls toward -1.88 V at slow switches, low capacitors and 85 C "
-               f"once the wiring resistance of the drawn paths is counted"),
+               f"chosen on the model sweep at ff_hot to keep efficiency above 60% with VPOS margin near its best. "
+               f"At 0.5 of the first core, near W_opt at tt, the model gains 1.7 points and VNEG rises by 13 mV, "
+               f"which the slow, low-capacitor, 85 C crossing and the wiring resistance would take further"),
         "s1n": (f"S1 is drawn as a {DRAWN_WIDTHS['s1n']:g} um NMOS and a {DRAWN_WIDTHS['s1p']:g} um PMOS, "
                 f"{drawn_s1:.1f} Ohm against {sized_s1:.1f} Ohm for the sized pair at the drawn S4 width. The NMOS "
                 f"carries the charge path once VHI is up, and the PMOS carries start-up while VHI equals VIN"),
