@@ -3,7 +3,7 @@ Plan review
 
 The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, and D1 to D6 from a reading of the first landed circuit. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
-Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-off run of ``.ci/run`` on a clean clone of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
+Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,39 @@ Corner figures are given as tt / ss_cold / ff_hot and come from the whole sign-o
      - fixed
      - gap_switch_min_ns, as in R10.
      - project row gap_switch_mismatch, 20 samples at every corner: 3.34 to 3.44 ns / 3.99 to 4.12 ns / 2.85 to 2.92 ns.
+   * - E1
+     - The drawn core's power paths carried about as much wire and via resistance as the switches: with resistance extracted, the core bench lost 85 mV of VPOS and 72 mV of VNEG at tt.
+     - high
+     - fixed
+     - The switches stand in their own row along Cf's edge, with a via1 strip on every finger, 1.6 um straps on metal2 to metal4 joined by via arrays, metal4 straight onto the T bar, a 10 um B vertical, and VIN and VSS fed on the switch straps.
+     - ``make rc``, core bench: 15 mV of VPOS, 12 to 13 mV of VNEG and at most 0.03 points lost at tt and ff_hot (design notes). The per-phase path reading is over the 15% budget on all three phases (21, 15.5 and 18%), with the T probe point in doubt.
+   * - E2
+     - A restart with the outputs charged forward-biases B above VIN by more than 1 V, because the pump switches while VIN is still ramping.
+     - high
+     - open, listed in ``signoff/pending``
+     - A VIN power-good (``vin_good`` in ``ldo_good``) that holds the pump in P1 until VIN reaches 2.0 V is drawn and checked alone, but not joined: with it the operating point of every deck with preset outputs fails.
+     - project row restart_junction, missed: case 1 1115 / 255 / 1092 mV, case 2 412 / 452 / 363 mV, case 3 1187 / 801 / 1088 mV (CI run of 8bb61a9).
+   * - E3
+     - The restart row repeated the steady state and judged no junction.
+     - medium
+     - fixed
+     - The restart bench gains case 3 (EN low for 20 us, outputs charged and unloaded), saves T, B and VHI, and prints each case's junction bias and peak VIN draw.
+     - project rows restart (131 to 351 mV over 12 runs, met) and restart_junction (missed, as E2).
+   * - E4
+     - A start with the clock absent could skip the soft start.
+     - low
+     - not needed
+     - None. With CLK starting 7 us after EN, idle low or high, the largest junction bias was 219 to 342 mV at ss_cold, tt and ff_hot, and a clock stopped for 20 us with loaded outputs restarted with at most 266 mV (figures of the review, on the former core; not rerun here).
+     - none beyond E2.
+   * - E5
+     - Efficiency was the one binding row without margin (0.74 points at ff_hot).
+     - high
+     - fixed at the locked corners
+     - Switches at 0.6 of their former widths, chosen on the model sweep; shifter stages that turn a switch on kept weak to limit crowbar; the sizing script prints W_opt and each departure.
+     - pump efficiency 62.7 / 63.4 / 61.8%, VPOS 4.135 / 4.155 / 4.111 V, VNEG -1.959 / -1.981 / -1.931 V, ripple 66.9 / 59.8 / 75.8 mV (CI run of 8bb61a9). The crossings were not rerun. The 100 uA stretch row now misses at ff_hot (3.866 V).
+   * - E6
+     - A whole CI run was over its 30-minute aim.
+     - medium
+     - fixed
+     - The clockgen bench's time step is capped at 0.2 ns instead of its 0.05 ns print step, which moves no gap by more than 5 ps.
+     - ``.ci/run`` on a clean clone of 8bb61a9: 27.1 min on 8 cores, clockgen 35.6 run-minutes against 83 before.
