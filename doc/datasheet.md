@@ -59,15 +59,15 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and c
 
 ## Electrical characteristics
 
-Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, c63ab1c" is `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations. Every circuit figure in it equals that of the earlier run of d21d2f3.
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, c63ab1c" is `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations. Every circuit figure in it equals that of the earlier run of d21d2f3. The run ".ci/run, 8bb61a9" is the same command on a clean clone of 8bb61a9, with the redrawn core, the narrower switches and the reworked level shifters. It ended with SIGNOFF PASS for pump_core and SIGNOFF OPEN for agapump, whose one open row is restart_junction. Rows that still name c63ab1c were not updated to that run.
 
 | row | condition | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.165 V | 4.187 V | 4.139 V | extracted | .ci/run, c63ab1c |
-| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.976 V | -1.998 V | -1.949 V | extracted | .ci/run, c63ab1c |
-| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 57.0% | 57.9% | 55.7% | extracted | .ci/run, c63ab1c |
-| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 78.3 mV | 69.8 mV | 88.9 mV | extracted | .ci/run, c63ab1c |
-| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 28.0 dB | 30.6 dB | extracted | .ci/run, c63ab1c |
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.135 V | 4.155 V | 4.111 V | extracted | .ci/run, 8bb61a9 |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.959 V | -1.981 V | -1.931 V | extracted | .ci/run, 8bb61a9 |
+| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 62.7% | 63.4% | 61.8% | extracted | .ci/run, 8bb61a9 |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 66.9 mV | 59.8 mV | 75.8 mV | extracted | .ci/run, 8bb61a9 |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.3 dB | 27.9 dB | 30.5 dB | extracted | .ci/run, 8bb61a9 |
 | vpos_100ua (stretch) | 100 uA on each rail | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | extracted | .ci/run, c63ab1c |
 | function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | | | extracted | .ci/run, c63ab1c |
 | function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run, c63ab1c |
@@ -132,9 +132,20 @@ VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-
 
 The drawn pump core, `build/layout/pump_core.gds` from `make layout`, rendered by `layout/render.py`.
 
+## Wiring resistance
+
+CI simulates the core extracted for capacitance only. `make rc` runs the core bench (P1, P2 and P3 from sources, so the clock generator is not counted in its efficiency) on that extraction and on one with wire and via resistance as well. On the drawn core at commit ffd9839, whose geometry equals that of 8bb61a9:
+
+| corner | view | VPOS | VNEG | core efficiency |
+|---|---|---|---|---|
+| tt | extracted capacitance | 4.136 V | -1.959 V | 65.66% |
+| tt | extracted resistance and capacitance | 4.120 V | -1.947 V | 65.63% |
+| ff_hot | extracted capacitance | 4.110 V | -1.930 V | 64.58% |
+| ff_hot | extracted resistance and capacitance | 4.096 V | -1.918 V | 64.58% |
+
 ## Area
 
-The drawn pump core takes 212,580 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the same CI run). Its wiring adds 10,575 fF of extracted capacitance. The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
+The drawn pump core takes 198,507 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the CI run of 8bb61a9). The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
 
 | capacitor | value | units | unit size | plate area | where |
 |---|---|---|---|---|---|
@@ -149,6 +160,7 @@ The drawn pump core takes 212,580 um2 (pump_core.area_um2 of `signoff run signof
 
 - The LDO, the clock generator and the output capacitors (Cpos, Cneg and C_LDO) are schematic only. They are not drawn, so they have no DRC, LVS or extracted wiring, and their area is not known.
 - The crossings of the supply, temperature and passive ranges outside the locked corners, and the long sweeps, run outside CI. Their results, misses included, are in `doc/crossings.md`. Each crossing ran once, without mismatch.
-- `signoff/pending` lists the CI time alone: the whole CI run took 43.7 min on 8 cores against the 30-minute aim, on a machine that ran every bench 1.5 times as slowly as in the previous measured run.
+- `signoff/pending` lists restart_junction: a restart with the outputs charged forward-biases B above VIN by up to 1187 mV (CI run of 8bb61a9), because the VIN power-good that would hold the pump until VIN is up is not joined yet.
+- VPOS at 100 uA, a stretch row, misses at ff_hot (3.866 V against 3.9 V, CI run of 8bb61a9).
 - The model's efficiency sweeps and load curve run outside CI (`make sweeps`). Only its VPOS at 50 uA is compared with the transistors, at the three corners.
 - The noise of the clocked circuit is not simulated, and no estimate from .noise has been made either.

@@ -93,7 +93,7 @@ The first build of this drawing passed KLayout and Magic DRC and netgen LVS (`si
 
 The core bench now also prints core_efficiency_pct, the power into both loads over the power drawn through a 0 V meter between the LDO and the core's VIN, averaged over 12 to 16 us. It leaves out the clock generator, since the bench drives P1, P2 and P3 from sources.
 
-`make rc` runs the core bench on both extractions at tt and ff_hot and prints the table below (`python3 -m rc.table`). The resistance-and-capacitance configuration is `rc/pump_core_rc.toml`, outside CI. Its last run gave:
+`make rc` runs the core bench on both extractions at tt and ff_hot and prints the table below (`python3 -m rc.table`). The resistance-and-capacitance configuration is `rc/pump_core_rc.toml`, outside CI. It was run again on the final drawing with the reworked shifters (commit ffd9839, whose flattened geometry equals that of 8bb61a9) and gave the same figures to the digits shown:
 
 | corner | view | VPOS | VNEG | efficiency |
 |---|---|---|---|---|
