@@ -26,10 +26,10 @@ Ven en_source 0 pwl(0 0 200n 0 201n {vdig} 1290n {vdig} 1291n 0 1400n 0 1401n {v
 + 1620n {vdig} 1621n 0 1950n 0 1951n {vdig})
 Ren en_source en 1k
 
-Xclk vin 0 clk en p1 p2 p3 clkgen
+Xclk vin 0 clk en 0 p1 p1t p2 p3 p3t clkgen
 
 * LOAD
-Xcore vin_core 0 vpos vneg p1 p2 p3 pump_core
+Xcore vin_core 0 vpos vneg p1 p2 p3 p1t p3t pump_core
 XCpos vpos 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 * VNEG starts at its final value or at 0 V, where lvlshift_neg is a plain 0/VIN inverter and fastest.

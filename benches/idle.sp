@@ -4,6 +4,7 @@ agapump supply current with both outputs unloaded
 .include ../spice/clkgen.spice
 .include ../spice/pump_core.spice
 .include ../spice/pump.spice
+.include ../spice/guard.spice
 .include ../spice/agapump.spice
 
 .param fclk=6meg
@@ -20,7 +21,7 @@ rclk clk_src clk 1k
 xdut vdd 0 vref en clk vpos vneg vldo agapump
 
 * Outputs start near their unloaded levels, so the window sees no charging current.
-.ic v(vpos)=4.35 v(vneg)=-2.15
+.ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow.ramp)=0
 .tran 0.5n 20u
 .save i(vsup) v(vpos) v(vneg)
 .meas tran isup avg i(vsup) from=10u to=20u

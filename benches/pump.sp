@@ -24,7 +24,13 @@ rclk clk_src clk 1k
 * LDO AND PUMP, VIN THROUGH AN AMMETER
 xldo vdd 0 vref en vldo ldo
 vmeter_in vldo vin 0
-xpump vin 0 clk en vpos vneg pump
+xpump vin 0 clk en 0 vpos vneg pump
+
+* GUARD LOAD
+* A released guard holds RUN high and PARK low, so EN drives RUN and PARK is grounded. Its sense dividers stay on the
+* rails and on the metered VIN, and their current counts against the efficiency. The guard's decisions are judged
+* in the restart, startup and idle benches.
+xsense 0 vpos vin vneg vdd 0 sense_pos sense_vin sense_neg guard_dividers
 
 * LOADS
 * Current sinks that fade out within 0.1 V of ground, as a real load does.

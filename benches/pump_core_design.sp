@@ -23,7 +23,7 @@ Rp1 p1s P1 1k
 Rp2 p2s P2 1k
 Rp3 p3s P3 1k
 
-Xcore VIN 0 VPOS VNEG P1 P2 P3 pump_core
+Xcore VIN 0 VPOS VNEG P1 P2 P3 P1 P3 pump_core
 
 * OUTPUTS
 XCpos VPOS 0 sky130_fd_pr__cap_mim_m3_1 W=24.85 L=19.85 MF=200 m=200

@@ -4,6 +4,7 @@ agapump start-up from both rails at ground
 .include ../spice/clkgen.spice
 .include ../spice/pump_core.spice
 .include ../spice/pump.spice
+.include ../spice/guard.spice
 .include ../spice/agapump.spice
 
 .param iload=50u fclk=6meg
@@ -25,6 +26,8 @@ xdut vdd 0 vref en clk vpos vneg vldo agapump
 bload_pos vpos 0 i = {iload} * tanh(max(v(vpos), 0) / 0.1)
 bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
 
+* reltol is 1e-3 here, as in the restart bench.
+.options reltol=1e-3
 .tran 0.5n 35u uic
 .save v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
 

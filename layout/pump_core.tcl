@@ -531,11 +531,11 @@ lappend feeds [list T $row_x $t_bar 40]
 set row_y [expr {$row_top + 3000}]
 set row {
     Xwell well_select {VIN VIN VPOS VPOS T T VHI VHI}
-    Xls1 lvlshift_pos {IN P1 OUT G1N OUTB G1P VIN VIN VHI VHI VSS VSS}
+    Xls1 lvlshift_pos {IN P1T OUT G1N OUTB G1P VIN VIN VHI VHI VSS VSS}
     Xls4 lvlshift_neg {IN P1 OUT G4 VIN VIN VNEG VNEG VSS VSS}
     Xls2 lvlshift_pos {IN P2 OUTB G2 VIN VIN VHI VHI VSS VSS}
     Xls6 lvlshift_neg {IN P3 OUT G6 VIN VIN VNEG VNEG VSS VSS}
-    Xdr3 lvlshift_pos {IN P3 OUT G3 VIN VIN VHI VIN VSS VSS}
+    Xdr3 lvlshift_pos {IN P3T OUT G3 VIN VIN VHI VIN VSS VSS}
     Xdr5 lvlshift_pos {IN P2 OUTB G5 VIN VIN VHI VIN VSS VSS}
 }
 set x 0
@@ -552,7 +552,7 @@ foreach {instance cell wiring} $row {
 }
 
 # Top channel; switching nets first, and the plate and supply nets above them
-set nets {G1P G1N G4 G2 G6 G3 G5 P1 P2 P3 T VSS VNEG VPOS VIN VHI}
+set nets {G1P G1N G4 G2 G6 G3 G5 P1 P2 P3 P1T P3T T VSS VNEG VPOS VIN VHI}
 set wide {VSS VNEG VPOS T VIN VHI}
 set stacks [dict create VIN $xvin VHI $xvhi]
 # Tracks stand 1.5 um apart to keep the coupling between gate lines low.
@@ -645,8 +645,8 @@ foreach net [concat $nets B] {
     lassign [dict get $label $net] layer x y
     box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net c $layer
-    if {$net in {VIN VSS VPOS VNEG P1 P2 P3}} {
-        port make [expr {[lsearch {VIN VSS VPOS VNEG P1 P2 P3} $net] + 1}]
+    if {$net in {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T}} {
+        port make [expr {[lsearch {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T} $net] + 1}]
     }
 }
 

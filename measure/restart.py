@@ -3,7 +3,7 @@ import numpy as np
 from .startup import final_rails, junction_forward_v
 from .waveform import MeasureError, command, crossings, read
 
-COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg", "top", "vhi", "bottom")
+COLUMNS = ("vdd", "en", "vin", "iin", "vpos", "vneg", "top", "vhi", "bottom", "run", "park")
 VIN_GOOD = 2.0
 
 
@@ -38,17 +38,33 @@ def lowest_after_good(time, vin, start):
     return min(np.interp(good, time, vin), vin[time > good].min())
 
 
+def edges(time, values, name):
+    """Rising and falling crossings of a logic signal at half its highest level."""
+    level = 0.5 * values.max()
+    if level <= 0:
+        raise MeasureError(f"{name} never rises above 0 V")
+    return crossings(time, values, level, rising=True), crossings(time, values, level, rising=False)
+
+
 def figures(time, columns, tail, period):
     falls, rises = enable_edges(time, columns["en"])
-    if len(falls) != len(rises) or len(falls) > 1:
-        raise MeasureError(f"EN falls {len(falls)} and rises {len(rises)} times, expected both once or neither")
-
-    # Power-up has no EN edge and is judged from the start. A restart is judged from the EN fall for current and
-    # from the EN rise for VIN, which sits at 0 V while EN is low.
-    stress_from = falls[0] if len(falls) else time[0]
-    restart_at = rises[0] if len(rises) else time[0]
+    if len(falls) > 1 or len(rises) > 1 or len(rises) < len(falls):
+        raise MeasureError(f"EN falls {len(falls)} and rises {len(rises)} times, expected at most once each, "
+                           "and a rise after any fall")
     if len(falls) and rises[0] < falls[0]:
         raise MeasureError("EN rises before it falls")
+    if columns["en"][-1] < 0.5 * columns["en"].max():
+        raise MeasureError("EN ends low")
+
+    # A restart through EN is judged from the EN fall for current; the other sequences from the start.
+    stress_from = falls[0] if len(falls) else time[0]
+
+    # The pump's enable rises once per start. The lowest VIN counts from the last release of the park, once VIN
+    # has first reached its good level, so that a start from ground is not judged on its ramp.
+    run_rises, _ = edges(time, columns["run"], "RUN")
+    _, park_falls = edges(time, columns["park"], "PARK")
+    if not len(park_falls):
+        raise MeasureError("PARK never falls, so the pump is never released")
 
     final, margin = final_rails(time, columns, tail)
     return {
@@ -56,7 +72,8 @@ def figures(time, columns, tail, period):
         "junction_fwd_mv": 1e3 * junction_forward_v(columns),
         "iin_peak_ma": 1e3 * cycle_mean_peak(time, columns["iin"], stress_from, period),
         "iin_max_ma": 1e3 * columns["iin"][time >= stress_from].max(),
-        "vin_min_mv": 1e3 * lowest_after_good(time, columns["vin"], restart_at),
+        "enable_rises": float(len(run_rises)),
+        "vin_min_mv": 1e3 * lowest_after_good(time, columns["vin"], park_falls[-1]),
         "vpos_end": final["vpos"],
         "vneg_end": final["vneg"],
     }

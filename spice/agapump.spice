@@ -1,6 +1,9 @@
 .subckt agapump VDD VSS VREF EN CLK VPOS VNEG VLDO
 
-Xldo VDD VSS VREF EN VLDO ldo
-Xpump VLDO VSS CLK EN VPOS VNEG pump
+* The guard parks the pump and holds it until the plates can boost without forward-biasing a junction, and it
+* keeps the LDO on until Cf is empty.
+Xguard VDD VSS EN CLK VLDO VPOS VNEG LDOEN RUN PARK pump_guard
+Xldo VDD VSS VREF LDOEN VLDO ldo
+Xpump VLDO VSS CLK RUN PARK VPOS VNEG pump
 
 .ends agapump

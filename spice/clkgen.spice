@@ -1,4 +1,4 @@
-.subckt clkgen VIN VSS CLK EN P1 P2 P3
+.subckt clkgen VIN VSS CLK EN PARK P1 P1T P2 P3 P3T
 
 * INPUTS
 Xrx_clock CLK clock clock_b VIN VSS clk_receiver
@@ -33,5 +33,18 @@ Xdelay2a P2 middle2 VIN VSS clk_delay
 Xdelay2b middle2 delayed2 VIN VSS clk_delay
 Xdelay3a P3 middle3 VIN VSS clk_delay
 Xdelay3b middle3 delayed3 VIN VSS clk_delay
+
+* PARK
+* While held, T goes to VSS through S3 in place of VIN through S1, with S4 on as in P1, so Cf is emptied. S1 goes
+* off first and S3 follows two delay cells later, and the reverse on the way out.
+Xrx_park PARK parked parked_b VIN VSS clk_receiver
+Xdelaypa parked middlep VIN VSS clk_delay
+Xdelaypb middlep parked_late VIN VSS clk_delay
+Xpark_any parked parked_late VSS unparked VIN VSS clk_nor3
+Xpark_both parked parked_late park_both VIN VSS clk_and2
+
+* T-PLATE PHASES
+Xdrive1t gate1 unparked P1T VIN VSS clk_and2
+Xdrive3t gate3 P1 park_both P3T VIN VSS clk_or_and
 
 .ends clkgen

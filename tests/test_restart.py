@@ -34,6 +34,16 @@ def restart_case(vpos_end=4.2, vneg_end=-2.0, enable=(2e-6, 3e-6)):
     columns["vhi"] = np.maximum(columns["vin"], columns["vpos"])
     columns["top"] = columns["vin"].copy()
     columns["bottom"] = np.zeros_like(time)
+
+    # The park lifts 0.2 us after EN rises (1 us into power-up), and the pump runs 1 us after that.
+    release = enable[1] + 0.2e-6 if enable else 1e-6
+    held = time < release
+    if enable:
+        held |= time > enable[0]
+        held &= ~(time > release)
+        held |= (time > enable[0]) & (time < release)
+    columns["park"] = np.where(held, 3.3, 0.0)
+    columns["run"] = np.where(held | (time < release + 1e-6), 0.0, 3.3)
     return time, columns
 
 
@@ -139,6 +149,53 @@ def test_lowest_vin_at_power_up_takes_the_deeper_dip(dips):
     assert restart.figures(time, columns, 1e-6, PERIOD)["vin_min_mv"] == pytest.approx(1700.0, abs=0.5)
 
 
+def test_lowest_vin_counts_from_the_release():
+    time, columns = restart_case()
+    columns["vin"][(time > 1e-6) & (time < 1.1e-6)] = 1.2
+    columns["vin"][(time > 9e-6) & (time < 9.1e-6)] = 1.95
+    assert restart.figures(time, columns, 1e-6, PERIOD)["vin_min_mv"] == pytest.approx(1950.0, abs=0.5)
+
+
+# PUMP ENABLE
+
+def test_enable_rises_once_per_start():
+    time, columns = restart_case()
+    assert restart.figures(time, columns, 1e-6, PERIOD)["enable_rises"] == 1.0
+
+
+def test_enable_that_rises_twice_counts_two():
+    time, columns = restart_case()
+    columns["run"][(time > 12e-6) & (time < 12.5e-6)] = 0.0
+    assert restart.figures(time, columns, 1e-6, PERIOD)["enable_rises"] == 2.0
+
+
+def test_enable_that_never_rises_fails():
+    time, columns = restart_case()
+    columns["run"][:] = 0.0
+    with pytest.raises(MeasureError, match="RUN never rises"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
+def test_park_that_never_lifts_fails():
+    time, columns = restart_case()
+    columns["park"][:] = 3.3
+    with pytest.raises(MeasureError, match="never released"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
+def test_en_rising_once_from_low_is_a_start():
+    time, columns = restart_case()
+    columns["en"][time < 3e-6] = 0.0
+    assert restart.figures(time, columns, 1e-6, PERIOD)["margin_mv"] == pytest.approx(200.0, abs=0.5)
+
+
+def test_en_that_ends_low_fails():
+    time, columns = restart_case()
+    columns["en"][time > 25e-6] = 0.0
+    with pytest.raises(MeasureError, match="falls 2 and rises 1|ends low"):
+        restart.figures(time, columns, 1e-6, PERIOD)
+
+
 def test_vin_that_never_recovers_fails():
     time, columns = restart_case()
     columns["vin"] = np.minimum(columns["vin"], 1.8)
@@ -168,7 +225,7 @@ def test_garbled_file_fails():
 
 
 def test_file_without_the_plates_fails():
-    with pytest.raises(MeasureError, match="6 columns, expected 9"):
+    with pytest.raises(MeasureError, match="6 columns, expected 11"):
         read(CASES / "restart_no_plates.txt", restart.COLUMNS)
 
 

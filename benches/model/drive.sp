@@ -16,8 +16,8 @@ rclk clk_source clk 1k
 ven en_source 0 {vdig}
 ren en_source en 1k
 
-xclk clk_vin 0 clk en p1 p2 p3 clkgen
-xcore core_vin 0 vpos vneg p1 p2 p3 pump_core
+xclk clk_vin 0 clk en 0 p1 p1t p2 p3 p3t clkgen
+xcore core_vin 0 vpos vneg p1 p2 p3 p1t p3t pump_core
 
 * PLATE HOLDERS
 * These ideal switches are bench fixtures that hold T and B at their phase's levels in place of the charge

@@ -15,7 +15,7 @@ rclk clk_src clk 1k
 * LDO AND PUMP, VIN THROUGH AN AMMETER
 xldo vdd 0 vref en vldo ldo
 vmeter_in vldo vin 0
-xpump vin 0 clk en vpos vneg pump
+xpump vin 0 clk en 0 vpos vneg pump
 
 * LOADS
 vmeter_pos vpos pos_load 0

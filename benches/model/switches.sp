@@ -17,7 +17,7 @@ rp1 p1_source p1 1k
 rp2 p2_source p2 1k
 rp3 p3_source p3 1k
 
-xcore vin 0 vpos vneg p1 p2 p3 pump_core
+xcore vin 0 vpos vneg p1 p2 p3 p1 p3 pump_core
 
 * PLATES
 * T and B move to the next phase's levels in the middle of each gap, after the gates have turned off.
