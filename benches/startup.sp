@@ -26,9 +26,10 @@ xdut vdd 0 vref en clk vpos vneg vldo agapump
 bload_pos vpos 0 i = {iload} * tanh(max(v(vpos), 0) / 0.1)
 bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
 
-* reltol is 1e-3 here, as in the restart bench.
+* The run ends at 20 us: at tt the mean rails over its last 1 us equal those at 35 us within 0.01 mV. reltol is
+* 1e-3, as in the restart bench.
 .options reltol=1e-3
-.tran 0.5n 35u uic
+.tran 0.5n 20u uic
 .save v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
 
 .control

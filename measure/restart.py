@@ -38,12 +38,23 @@ def lowest_after_good(time, vin, start):
     return min(np.interp(good, time, vin), vin[time > good].min())
 
 
-def edges(time, values, name):
-    """Rising and falling crossings of a logic signal at half its highest level."""
-    level = 0.5 * values.max()
-    if level <= 0:
-        raise MeasureError(f"{name} never rises above 0 V")
-    return crossings(time, values, level, rising=True), crossings(time, values, level, rising=False)
+def logic_edges(time, values, supply, name):
+    """Rising and falling edges of a logic signal that swings to the supply, with hysteresis: a rise once it passes
+    60% of the supply after having been under 40%, and the reverse, so that a level that follows a ramping supply
+    counts once."""
+    high = values > 0.6 * supply
+    low = values < 0.4 * supply
+    if not high.any():
+        raise MeasureError(f"{name} never rises above 60% of VDD")
+    rises, falls, state = [], [], bool(high[0])
+    for index in range(1, len(time)):
+        if not state and high[index]:
+            rises.append(time[index])
+            state = True
+        elif state and low[index]:
+            falls.append(time[index])
+            state = False
+    return np.array(rises), np.array(falls)
 
 
 def figures(time, columns, tail, period):
@@ -61,8 +72,8 @@ def figures(time, columns, tail, period):
 
     # The pump's enable rises once per start. The lowest VIN counts from the last release of the park, once VIN
     # has first reached its good level, so that a start from ground is not judged on its ramp.
-    run_rises, _ = edges(time, columns["run"], "RUN")
-    _, park_falls = edges(time, columns["park"], "PARK")
+    run_rises, _ = logic_edges(time, columns["run"], columns["vdd"], "RUN")
+    _, park_falls = logic_edges(time, columns["park"], columns["vdd"], "PARK")
     if not len(park_falls):
         raise MeasureError("PARK never falls, so the pump is never released")
 

@@ -169,6 +169,15 @@ def test_enable_that_rises_twice_counts_two():
     assert restart.figures(time, columns, 1e-6, PERIOD)["enable_rises"] == 2.0
 
 
+def test_enable_on_a_ramping_supply_counts_once():
+    time, columns = restart_case(enable=None)
+    columns["vdd"] = np.minimum(3.3, 0.4e6 * time)
+    ripple = 0.05 * np.sin(2 * np.pi * time / 2e-9)
+    columns["run"] = np.where(time > 2e-6, columns["vdd"] + ripple, 0.0)
+    columns["park"] = np.where(time < 1e-6, columns["vdd"], 0.0)
+    assert restart.figures(time, columns, 1e-6, PERIOD)["enable_rises"] == 1.0
+
+
 def test_enable_that_never_rises_fails():
     time, columns = restart_case()
     columns["run"][:] = 0.0

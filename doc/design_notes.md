@@ -60,6 +60,28 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 - The power-good for this (`vin_good`) compares a 4:6:1 divider of VIN (60 kOhm units of res_high_po) against VREF with a PMOS pair, and an NMOS shorts the bottom unit while VIN is low. A slow triangle on VIN (design deck, schematic) gives rising and falling thresholds of 2.009 and 1.871 V at tt, 2.010 and 1.869 V at ss_cold and 2.006 and 1.874 V at ff_hot, for 6.2 uA from VDD (with its EN receiver) and 3.7 uA from VIN at tt.
 - With the power-good joined to the pump's EN in agapump, the startup bench still passed at tt (margin 176 mV, t90 3.43 us, junction_forward 268 mV against 219 mV before, `signoff sim signoff/agapump.toml startup --corner tt`, extracted capacitance). In restart case 3 the junction bias after EN rises fell to 169 mV at tt. That run is not valid, however, because its operating point failed. With the pump's enable inside a loop through VIN and the comparator, gmin and source stepping fail in every deck with preset outputs (restart, idle), and the transient operating point that ngspice falls back to drops the preset (VPOS started at 2.45 V). A buffer, a series resistor or a `.nodeset` on the enable each helped on one layout build and not on the next. The power-good is therefore not joined in agapump yet, and the restart_junction row stays unmet.
 
+## Safe starts
+
+The pump guard (`pump_guard`, VDD domain) decides when the pump may switch. It parks the pump (RUN low, PARK high) whenever EN is low, the clock has stopped for about 0.7 us in either level, or a boost would forward-bias a plate junction. Parked, S3 and S4 hold T and B at VSS, so Cf is empty and stays empty whatever VIN does. The LDO stays on about 1.3 us after EN falls, long enough for Cf to empty.
+
+- Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF.
+- A release latches for 1 us after RUN rises, whatever the junction sense reads, because refilling an empty Cf from VIN dips VIN by about 0.5 V. RUN itself rises once the junction sense reads safe again at least 0.3 us after the release, and then holds until the next park. A start from ground therefore runs at once and keeps its soft start, and a restart with charged outputs waits for VIN to recover from the refill.
+- Parking uses the T-plate switches on phases of their own (P1T for S1, P3T for S3). While parked, S1 goes off first, and S3 follows two clock delay cells later, with S4 on as in P1. Leaving the park runs the other way round.
+
+Failures met on the way, each from `signoff sim signoff/agapump.toml restart --corner tt --at case=N` on the extracted core unless stated:
+
+- A PMOS-input comparator with both inputs near ground could never read safe. Its output node rises only to the tail, about 1 V, and the inverter after it tripped at about 1.4 V. VNEG's comparator held the pump forever after VNEG had been charged (guard test deck). A second gain stage (an NMOS on the output node against a 0.5 uA load) now follows the pair.
+- At EN rise the comparators' outputs first read safe until the bias came up, and the release latch caught that with VPOS at 4.35 V and VIN at 0 V (guard test deck). A PMOS on EN now holds each comparator unsafe while EN is low.
+- With the release latch in the deck, the operating point of every deck with preset outputs failed (gmin and source stepping), and the transient start dropped the presets (VPOS began at 1.26 V instead of 4.2 V). The restart deck now holds the guard's state nodes with `.ic` at the state that the presets imply, as for the former power-good.
+- With taps at VPOS/4 and VIN/2 the comparator's PMOS pair lost its headroom at VDD near 2.1 V, so in a VDD dip (case 8) the guard parked only at VIN = 1.69 V with VPOS at 4.08 V, and B rose 685 mV above VIN. With the taps at VPOS/8 and VIN/4 the inputs sit near 0.5 V, and case 8 reads 143 mV.
+- A pair lean of 4:1 moved the VPOS release to 0.28 V above 2 VIN at ff_hot (VIN ramp of 0.22 V/us). 2:1 and then 1.5:1 were tried, and 1.5:1 was kept, with the static figures above.
+- A fixed charge phase of 1 us before RUN started the pump late at power-up, because the delay's bias current is small while VDD ramps. In case 0 the pump started 1.7 us after the release with VIN at 1.9 V into drained outputs, and VNEG rose 376 mV above B. With RUN waiting for the junction sense instead, case 0 reads 239 mV and the startup bench 216 mV (was 202 mV before the guard, 270 mV with the former power-good joined).
+- A restart into drained outputs with VIN already up (CLK stopped high for 20 us, case 7) put VNEG 422 mV above B. S3 on its own driver led S6 by up to 0.15 ns, so B followed T down before S6 conducted. An 8 um S3 made the lead larger (493 mV) and cost 28 mV of VNEG (case 1), so it was reverted. A weak pull-up (2 um) in the P3T gate makes S3 close 0.17 to 0.99 ns after S6 (`signoff sim signoff/agapump.toml clockgen --corner tt --samples 0`), and case 7 reads 244 mV.
+- Case 5 first started from the operating point of a standby with VIN at 0 V. There S6's gate sits at VIN, so the operating point put B at VNEG with T near 0 V, a state that a real standby never reaches once Cf has been emptied, and B sat 647 mV under VNEG. The case now starts running and goes through EN low with VREF at 0 V.
+- The pump's enable was first counted at half its highest level. In case 0 RUN follows VDD while VDD ramps, and the crossing counted twice at ff_hot. The count now uses 60% and 40% of VDD at each instant.
+
+Run time. The guard adds about 150 devices, and a 10 us pump run at tt took 257 s with it against 161 s without (the same number of time points, 49630 against 48008). The pump bench therefore drives RUN from EN and grounds PARK, as a released guard does, and loads the rails with the guard's divider cell. The restart and startup benches run with reltol 1e-3 and the restart bench with its step capped at 5 ns. Against reltol 1e-4, case 1 at tt moved by at most 2.5 mV (junction 141.5 against 143.9 mV) and ran 2.6 times as fast, and case 0 moved by 3.1 mV. The pump bench also runs at 1e-3: at tt VPOS and VNEG moved by 0.2 mV, efficiency by 0.09 points (61.70 against 61.62%) and rejection by 0.11 dB, and it ran 1.7 times as fast.
+
 ## Pump core layout
 
 - The kit's MOSFET procedure takes `w` as the width of one finger. The first drawing made every multi-finger device nf times too wide (S1N at 360 um), and the script now passes W/nf.
