@@ -29,7 +29,7 @@ Ren en_source en 1k
 Xclk vin 0 clk en 0 p1 p1t p2 p3 p3t clkgen
 
 * LOAD
-Xcore vin_core 0 vpos vneg p1 p2 p3 p1t p3t pump_core
+Xcore vin_core 0 vpos vneg p1 p2 p3 p1t p3t top pump_core
 XCpos vpos 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 * VNEG starts at its final value or at 0 V, where lvlshift_neg is a plain 0/VIN inverter and fastest.
@@ -37,8 +37,8 @@ XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 
 .save v(vin) v(p1) v(p2) v(p3) v(clk) i(Vsupply) v(vin_core) v(vneg) v(xcore.vhi)
 + v(xcore.g1p) v(xcore.g1n) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
-* The step is capped at 0.2 ns: against 0.05 ns it moves no gap by more than 5 ps and runs twice as fast.
-.tran 0.05n 2.8u 0 0.2n
+* The step is capped at 0.5 ns: against 0.05 ns it moves no gap by more than 5 ps and runs 2.6 times as fast.
+.tran 0.05n 2.8u 0 0.5n
 
 * LAST CYCLES, EN HIGH
 .meas tran p1_first when v(p1)=1.1 rise=1 td=2.1u

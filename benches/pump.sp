@@ -24,7 +24,7 @@ rclk clk_src clk 1k
 * LDO AND PUMP, VIN THROUGH AN AMMETER
 xldo vdd 0 vref en vldo ldo
 vmeter_in vldo vin 0
-xpump vin 0 clk en 0 vpos vneg pump
+xpump vin 0 clk en 0 0 vpos vneg pump
 
 * GUARD LOAD
 * A released guard holds RUN high and PARK low, so EN drives RUN and PARK is grounded. Its sense dividers stay on the

@@ -25,7 +25,7 @@ rp1 p1s p1 1k
 rp2 p2s p2 1k
 rp3 p3s p3 1k
 
-xcore vin 0 vpos vneg p1 p2 p3 p1 p3 pump_core
+xcore vin 0 vpos vneg p1 p2 p3 p1 p3 top pump_core
 
 * LOADS
 * 110 units of 30 um x 30 um give 200 pF on each rail, as in the pump.

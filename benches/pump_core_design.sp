@@ -23,7 +23,7 @@ Rp1 p1s P1 1k
 Rp2 p2s P2 1k
 Rp3 p3s P3 1k
 
-Xcore VIN 0 VPOS VNEG P1 P2 P3 P1 P3 pump_core
+Xcore VIN 0 VPOS VNEG P1 P2 P3 P1 P3 TOP pump_core
 
 * OUTPUTS
 XCpos VPOS 0 sky130_fd_pr__cap_mim_m3_1 W=24.85 L=19.85 MF=200 m=200
@@ -33,7 +33,7 @@ Ineg 0 VNEG 50u
 .ic v(VPOS)={vpos_start} v(VNEG)={vneg_start}
 
 .control
-save v(VPOS) v(VNEG) v(supply) v(p1s) v(p2s) v(p3s) i(Vsupply) i(Vp1) i(Vp2) i(Vp3) v(xcore.T) v(xcore.B) v(xcore.VHI)
+save v(VPOS) v(VNEG) v(supply) v(p1s) v(p2s) v(p3s) i(Vsupply) i(Vp1) i(Vp2) i(Vp3) v(TOP) v(xcore.B) v(xcore.VHI)
 save @m.xcore.xsw.xs1n.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xsw.xs1p.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xcore.xsw.xs4.msky130_fd_pr__nfet_g5v0d10v5[gds]
 tran 0.5n 20u 0 0.5n
 
@@ -59,7 +59,7 @@ let ron_s4 = 1/gs4
 print ron_s1 ron_s4
 
 * JUNCTION FORWARD BIAS OVER THE RUN
-let fwd_nwell = v(xcore.T) - v(xcore.VHI)
+let fwd_nwell = v(TOP) - v(xcore.VHI)
 let fwd_vpos = v(VPOS) - v(xcore.VHI)
 let fwd_pwell = v(VNEG) - v(xcore.B)
 meas tran fwd_nwell_max max fwd_nwell from=0 to=20u
@@ -67,7 +67,7 @@ meas tran fwd_vpos_max max fwd_vpos from=0 to=20u
 meas tran fwd_pwell_max max fwd_pwell from=0 to=20u
 
 * LARGEST TERMINAL VOLTAGE, T TO VSS, B TO VNEG AND VIN TO B
-meas tran t_max max v(xcore.T) from=0 to=20u
+meas tran t_max max v(TOP) from=0 to=20u
 let b_over_vneg = v(xcore.B) - v(VNEG)
 let vin_over_b = v(supply) - v(xcore.B)
 meas tran b_over_vneg_max max b_over_vneg from=0 to=20u

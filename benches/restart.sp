@@ -48,10 +48,10 @@ bclk clk_src 0 v = (time > {start} && time < {start + tlow}) ? (stop_low ? 0 : s
 rclk clk_src clk 1k
 
 * GUARD, LDO AND PUMP, JOINED AS IN AGAPUMP, VIN THROUGH AN AMMETER
-xguard vdd 0 en clk vin vpos vneg ldoen run park pump_guard
+xguard vdd 0 en clk vin vpos vneg ldoen run park standby pump_guard
 xldo vdd 0 vref ldoen vldo ldo
 vmeter_in vldo vin 0
-xpump vin 0 clk run park vpos vneg pump
+xpump vin 0 clk run park standby vpos vneg pump
 
 * LOADS
 * Current sinks that fade out within 0.1 V of ground, so they never pull a rail past it.
@@ -68,12 +68,12 @@ bload_neg 0 vneg i = {load} * tanh(max(-v(vneg), 0) / 0.1)
 * 1e-3 here: against 1e-4 it moves no figure of case 1 at tt by more than 2.5 mV and runs 2.6 times as fast.
 .options reltol=1e-3
 .tran 0.5n {tstop} 0 5n
-.save v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.xcore.t) v(xpump.xcore.vhi) v(xpump.xcore.b) v(run) v(park)
+.save v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.t) v(xpump.xcore.vhi) v(xpump.xcore.b) v(run) v(park)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata restart.txt v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.xcore.t) v(xpump.xcore.vhi) v(xpump.xcore.b) v(run) v(park)
+wrdata restart.txt v(vdd) v(en) v(vin) i(vmeter_in) v(vpos) v(vneg) v(xpump.t) v(xpump.xcore.vhi) v(xpump.xcore.b) v(run) v(park)
 .endc
 .end

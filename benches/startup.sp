@@ -30,12 +30,12 @@ bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
 * 1e-3, as in the restart bench.
 .options reltol=1e-3
 .tran 0.5n 20u uic
-.save v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
+.save v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.xcore.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
+wrdata startup.txt v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
 .endc
 .end

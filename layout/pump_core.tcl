@@ -645,8 +645,8 @@ foreach net [concat $nets B] {
     lassign [dict get $label $net] layer x y
     box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net c $layer
-    if {$net in {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T}} {
-        port make [expr {[lsearch {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T} $net] + 1}]
+    if {$net in {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T T}} {
+        port make [expr {[lsearch {VIN VSS VPOS VNEG P1 P2 P3 P1T P3T T} $net] + 1}]
     }
 }
 

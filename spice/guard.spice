@@ -1,4 +1,4 @@
-.subckt pump_guard VDD VSS EN CLK VIN VPOS VNEG LDOEN RUN PARK
+.subckt pump_guard VDD VSS EN CLK VIN VPOS VNEG LDOEN RUN PARK STANDBY
 
 * INPUTS AND BIAS
 Xrx_enable VDD VSS EN ENV ENVB en_receiver
@@ -36,7 +36,7 @@ Xrunout RUNB RUNBUF RUN VDD VSS clk_receiver
 Xsettle VDD VSS PBIAS RUN SETTLED SETTLING guard_delay
 
 * LDO HOLD-ON
-* The LDO stays on about 1.3 us after EN falls, so that Cf is emptied before VIN goes.
-Xhold VDD VSS ENVB LDOEN guard_off_delay
+* The LDO stays on about 1.3 us after EN falls, so that Cf is emptied before VIN goes. STANDBY follows once it is off.
+Xhold VDD VSS ENVB LDOEN STANDBY guard_off_delay
 
 .ends pump_guard

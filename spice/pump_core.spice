@@ -1,4 +1,4 @@
-.subckt pump_core VIN VSS VPOS VNEG P1 P2 P3 P1T P3T
+.subckt pump_core VIN VSS VPOS VNEG P1 P2 P3 P1T P3T T
 
 * WELL BIAS
 Xwell VIN VPOS T VHI well_select

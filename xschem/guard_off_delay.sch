@@ -48,13 +48,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l24 lab=RAMP}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l25 lab=HOLDB}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l25 lab=STANDBY}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l26 lab=VDD}
+T {STANDBY: high once the LDO is off} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MNI1 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l27 lab=HOLDB}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l27 lab=STANDBY}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l28 lab=RAMP}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l30 lab=VSS}
@@ -63,7 +64,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l32 lab=HOLDB}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l32 lab=STANDBY}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l33 lab=LDOEN}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l34 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MNI2 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -71,10 +72,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l35 lab=LDOEN}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l36 lab=HOLDB}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l36 lab=STANDBY}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l38 lab=VSS}
 C {devices/iopin.sym} 0 1000 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 200 1000 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 400 1000 0 0 {name=p3 lab=ENVB}
 C {devices/opin.sym} 600 1000 0 0 {name=p4 lab=LDOEN}
+C {devices/opin.sym} 800 1000 0 0 {name=p5 lab=STANDBY}

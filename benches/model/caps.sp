@@ -10,30 +10,30 @@ vlow low 0 0
 rp1_top low p1_top 1k
 rp2_top low p2_top 1k
 rp3_top low p3_top 1k
-xtop vin 0 vpos vneg p1_top p2_top p3_top p1_top p3_top pump_core
-vtop_t xtop.t 0 dc {vin} ac 1
+xtop vin 0 vpos vneg p1_top p2_top p3_top p1_top p3_top top_t pump_core
+vtop_t top_t 0 dc {vin} ac 1
 vtop_b xtop.b 0 dc 0 ac 0
 
 * B DRIVEN
 rp1_bottom low p1_bottom 1k
 rp2_bottom low p2_bottom 1k
 rp3_bottom low p3_bottom 1k
-xbottom vin 0 vpos vneg p1_bottom p2_bottom p3_bottom p1_bottom p3_bottom pump_core
-vbottom_t xbottom.t 0 dc {vin} ac 0
+xbottom vin 0 vpos vneg p1_bottom p2_bottom p3_bottom p1_bottom p3_bottom bottom_t pump_core
+vbottom_t bottom_t 0 dc {vin} ac 0
 vbottom_b xbottom.b 0 dc 0 ac 1
 
 * VPOS DRIVEN
 * With EN low clkgen holds P1 high, so S1 and S4 are closed in both output instances.
 rclk_pos low clk_pos 1k
 ren_pos low en_pos 1k
-xpump_pos vin 0 clk_pos en_pos low out_pos_p out_pos_n pump
+xpump_pos vin 0 clk_pos en_pos low low out_pos_p out_pos_n pump
 vpos_p out_pos_p 0 dc {vpos} ac 1
 vpos_n out_pos_n 0 dc {vneg} ac 0
 
 * VNEG DRIVEN
 rclk_neg low clk_neg 1k
 ren_neg low en_neg 1k
-xpump_neg vin 0 clk_neg en_neg low out_neg_p out_neg_n pump
+xpump_neg vin 0 clk_neg en_neg low low out_neg_p out_neg_n pump
 vneg_p out_neg_p 0 dc {vpos} ac 0
 vneg_n out_neg_n 0 dc {vneg} ac 1
 

@@ -17,16 +17,16 @@ ven en_source 0 {vdig}
 ren en_source en 1k
 
 xclk clk_vin 0 clk en 0 p1 p1t p2 p3 p3t clkgen
-xcore core_vin 0 vpos vneg p1 p2 p3 p1t p3t pump_core
+xcore core_vin 0 vpos vneg p1 p2 p3 p1t p3t top pump_core
 
 * PLATE HOLDERS
 * These ideal switches are bench fixtures that hold T and B at their phase's levels in place of the charge
 * transfer. They are not part of the IP and are the only ideal parts in this deck. Without the 50 mV of
 * hysteresis the run stops at the first phase edge with a time step too small.
 .model hold sw vt={vin/2} vh=0.05 ron=1 roff=1e9
-st_charge xcore.t t_charge p1 0 hold
-st_boost xcore.t t_boost p2 0 hold
-st_invert xcore.t t_invert p3 0 hold
+st_charge top t_charge p1 0 hold
+st_boost top t_boost p2 0 hold
+st_invert top t_invert p3 0 hold
 sb_charge xcore.b b_charge p1 0 hold
 sb_boost xcore.b b_boost p2 0 hold
 sb_invert xcore.b b_invert p3 0 hold

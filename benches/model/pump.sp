@@ -15,7 +15,7 @@ rclk clk_src clk 1k
 * LDO AND PUMP, VIN THROUGH AN AMMETER
 xldo vdd 0 vref en vldo ldo
 vmeter_in vldo vin 0
-xpump vin 0 clk en 0 vpos vneg pump
+xpump vin 0 clk en 0 0 vpos vneg pump
 
 * LOADS
 vmeter_pos vpos pos_load 0
@@ -24,6 +24,8 @@ vmeter_neg neg_load vneg 0
 bload_neg 0 neg_load i = {iload} * tanh(max(-v(neg_load), 0) / 0.1)
 
 .ic v(vpos)=4.15 v(vneg)=-1.95
+* reltol is 1e-3, as in the pump bench.
+.options reltol=1e-3
 .tran 0.5n {tstop}
 .save v(vdd) v(vin) i(vmeter_in) v(vpos) i(vmeter_pos) v(vneg) i(vmeter_neg)
 

@@ -17,11 +17,11 @@ rp1 p1_source p1 1k
 rp2 p2_source p2 1k
 rp3 p3_source p3 1k
 
-xcore vin 0 vpos vneg p1 p2 p3 p1 p3 pump_core
+xcore vin 0 vpos vneg p1 p2 p3 p1 p3 top pump_core
 
 * PLATES
 * T and B move to the next phase's levels in the middle of each gap, after the gates have turned off.
-vt xcore.t 0 pwl(0 {vin - drop} {p1_end + 8n} {vin - drop} {p1_end + 13n} {vpos + drop}
+vt top 0 pwl(0 {vin - drop} {p1_end + 8n} {vin - drop} {p1_end + 13n} {vpos + drop}
 + {p2_end + 8n} {vpos + drop} {p2_end + 13n} {drop})
 vb xcore.b 0 pwl(0 {drop} {p1_end + 8n} {drop} {p1_end + 13n} {vin - drop}
 + {p2_end + 8n} {vin - drop} {p2_end + 13n} {vneg + drop})

@@ -6,13 +6,18 @@ agapump is a dual-rail charge pump IP for a SKY130 CMOS image sensor. An LDO reg
  VDD 3.0-3.6 V                         VHI = max(VIN, VPOS, T)
    |                                      |
  +-v------+  VIN 2.2 V   +-------------+  |  +------------------------------+
- |  ldo   |----+-------->|   clkgen    |--P1,P2,P3-->| pump_core             |--> VPOS --+-- Cpos 200 pF
- | (VREF, |    |         | NOR loop,   |  |  | well_select, lvlshift_pos,   |            |
- |  EN)   |  C_LDO       | delay chain,|  |  | lvlshift_neg, S1..S6,        |--> VNEG --+-- Cneg 200 pF
- +--------+  400 pF      | toggle      |  |  | flying capacitor Cf 120 pF   |
-   ^  ^                  +-------------+  |  +------------------------------+
-  VREF EN ---------------------^  ^ CLK (1.8 V logic, 6 MHz)
+ |  ldo   |----+-------->|   clkgen    |--P1,P1T,P2,P3,P3T-->| pump_core     |--> VPOS --+-- Cpos 200 pF
+ | (VREF) |    |         | NOR loop,   |  |  | well_select, lvlshift_pos,   |            |
+ +--------+  C_LDO       | delay chain,|  |  | lvlshift_neg, S1..S6,        |--> VNEG --+-- Cneg 200 pF
+   ^   ^     400 pF      | toggle, park|  |  | flying capacitor Cf 120 pF   |
+   |   | LDOEN           +-------------+  |  +------------------------------+
+  VREF |                     ^ RUN, PARK ^ CLK (1.8 V logic, 6 MHz)
+ +-----+--------------------------------------+
+ | pump_guard (VDD): EN, clock watch, junction sense on VIN, VPOS, VNEG |
+ +---------------------------------------------------------------------+
 ```
+
+The pump guard decides when the pump may switch. EN low, a clock that has stopped for about 0.7 us, or rails from which a boost would forward-bias a plate junction (VPOS above 2 VIN, or abs(VNEG) above VIN) park the pump, with T and B at VSS and Cf empty. The guard releases once the junctions allow, lets Cf refill from VIN, and then starts the pump, so a start from ground keeps its soft start. It keeps the LDO on for about 1.3 us after EN falls, until Cf is empty.
 
 The clock frequency and switch widths come from the sizing script (`python3 -m sizing.size`), which applies the complete-charging, ripple and loss equations of "Frequency and Switch Network Optimization for the Built-in Charge Pump of a TFT-LCD Driver IC" (sections 3 and 4), rewritten for one flying capacitor, to device figures that it simulates from the kit at each corner.
 

@@ -51,6 +51,8 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 - The sizing equations took incomplete charging as a fraction of VIN, as if Cf recharged from 0 V every cycle. In steady state a charge phase restores the fraction charged of the deficit that the last delivery left, so the transfer drop grows to drop / charged and VIN is untouched. With the narrower switches the old form gave VNEG -1.725 V for the drawn core at the worst VNEG corner, against -1.847 V now (`python3 -m sizing.size`, hand equations with VIN 2% low). The model, which steps the exponential charging, loses 9 mV of VNEG at tt between the first drawn widths and 0.6 of them, in line with the corrected form.
 
+- The 100 uA stretch row misses at ff_hot since the switches were narrowed. A higher clock does not regain it: the pump bench at 100 uA and ff_hot gives 3.884 V at 7 MHz and 3.895 V at 8 MHz (`signoff sim signoff/agapump.toml pump --corner ff_hot --at iload=100u --at fclk=7meg`, and 8meg), because the drawn point already sits near complete charging and the switch resistance takes over. Regaining the row at 6 MHz needs wider switches, which the drawn core and the 60% efficiency aim would have to carry. That was not done, and the row is printed unmet.
+
 ## Restart and crossings
 
 - In the restart case with EN low for 1 us, VPOS falls from 4.2 to 3.6 V, although the 50 uA load accounts for only 0.25 V. The rest flows back through the pump into VIN (up to 0.38 mA) and out through the LDO's discharge NMOS. The shifters still switch with VHI at VPOS while VIN restarts, and VPOS is back at 4.0 V 2 us after EN rises, so the EN-low discharge of the plan was not built.
@@ -79,6 +81,8 @@ Failures met on the way, each from `signoff sim signoff/agapump.toml restart --c
 - A restart into drained outputs with VIN already up (CLK stopped high for 20 us, case 7) put VNEG 422 mV above B. S3 on its own driver led S6 by up to 0.15 ns, so B followed T down before S6 conducted. An 8 um S3 made the lead larger (493 mV) and cost 28 mV of VNEG (case 1), so it was reverted. A weak pull-up (2 um) in the P3T gate makes S3 close 0.17 to 0.99 ns after S6 (`signoff sim signoff/agapump.toml clockgen --corner tt --samples 0`), and case 7 reads 244 mV.
 - Case 5 first started from the operating point of a standby with VIN at 0 V. There S6's gate sits at VIN, so the operating point put B at VNEG with T near 0 V, a state that a real standby never reaches once Cf has been emptied, and B sat 647 mV under VNEG. The case now starts running and goes through EN low with VREF at 0 V.
 - The pump's enable was first counted at half its highest level. In case 0 RUN follows VDD while VDD ramps, and the crossing counted twice at ff_hot. The count now uses 60% and 40% of VDD at each instant.
+
+- At ff_hot in case 2 (EN low for 20 us, outputs loaded) B rose 403.9 mV above VIN near the end of the standby (`signoff sim signoff/agapump.toml restart --corner ff_hot --at case=2`). Once both outputs had drained and VIN was at 0 V, nothing drove S3 and S4, and T and B leaked up together towards VHI, which its reservoir holds about 0.67 V above the rails, until B rested on S5's drain junction in the VIN n-well. A 1 um NMOS (`plate_keeper`) now holds T at VSS from the guard's STANDBY, which rises once the LDO is off, and B follows T through the empty Cf. T is a port of the drawn core for this.
 
 Run time. The guard adds about 150 devices, and a 10 us pump run at tt took 257 s with it against 161 s without (the same number of time points, 49630 against 48008). The pump bench therefore drives RUN from EN and grounds PARK, as a released guard does, and loads the rails with the guard's divider cell. The restart and startup benches run with reltol 1e-3 and the restart bench with its step capped at 5 ns. Against reltol 1e-4, case 1 at tt moved by at most 2.5 mV (junction 141.5 against 143.9 mV) and ran 2.6 times as fast, and case 0 moved by 3.1 mV. The pump bench also runs at 1e-3: at tt VPOS and VNEG moved by 0.2 mV, efficiency by 0.09 points (61.70 against 61.62%) and rejection by 0.11 dB, and it ran 1.7 times as fast.
 
