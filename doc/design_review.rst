@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, and D1 to D6 from a reading of the first landed circuit. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
+The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, D1 to D6 from a reading of the first landed circuit, E1 to E6 from a reading of the drawn core, and F1 to F10 from a reading of the redrawn core and the VIN power-good. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
 Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
@@ -156,9 +156,9 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from t
    * - E2
      - A restart with the outputs charged forward-biases B above VIN by more than 1 V, because the pump switches while VIN is still ramping.
      - high
-     - open, listed in ``signoff/pending``
-     - A VIN power-good (``vin_good`` in ``ldo_good``) that holds the pump in P1 until VIN reaches 2.0 V is drawn and checked alone, but not joined: with it the operating point of every deck with preset outputs fails.
-     - project row restart_junction, missed: case 1 1115 / 255 / 1092 mV, case 2 412 / 452 / 363 mV, case 3 1187 / 801 / 1088 mV (CI run of 8bb61a9).
+     - fixed
+     - The pump guard parks the pump with Cf empty and releases it only when the junctions allow (F3, F4, F8, F10). The VIN power-good was removed. The restart deck holds the guard's state nodes with ``.ic``, so that its operating point converges with preset outputs.
+     - project row restart_junction over nine cases, met: case 1 137 / 146 / 145 mV, case 2 204 / 199 / 244 mV, case 3 133 / 151 / 141 mV (signoff sim runs, extracted core; was 1187 / 801 / 1088 mV for case 3 in the CI run of 8bb61a9).
    * - E3
      - The restart row repeated the steady state and judged no junction.
      - medium
@@ -183,3 +183,63 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from t
      - fixed
      - The clockgen bench's time step is capped at 0.2 ns instead of its 0.05 ns print step, which moves no gap by more than 5 ps.
      - ``.ci/run`` on a clean clone of 8bb61a9: 27.1 min on 8 cores, clockgen 35.6 run-minutes against 83 before.
+   * - F1
+     - The IP's abstract would leave metal5 free over Cf, where a host line or grid would couple to T and B.
+     - medium
+     - open
+     - Belongs to the drawing of the whole IP (LEF and top level), which is not drawn yet.
+     - none yet.
+   * - F2
+     - Joining the power-good removed the soft start: the first boost fired with Cf full into VPOS at 0 V.
+     - medium
+     - fixed
+     - The guard releases a start from ground at once, and RUN waits only for the junction sense, so the pump starts while VIN is still ramping.
+     - startup junction_forward (now at most 300 mV) 216 / 189 / 231 mV; restart case 0, row restart_junction_ground (at most 300 mV), 239 / 185 / 204 mV (signoff sim runs, extracted core). The four crossings were not rerun.
+   * - F3
+     - The power-good followed VREF and released with the plates exposed when the outputs were charged.
+     - high
+     - fixed
+     - The VREF power-good was removed. The guard releases on the junctions: VPOS below 2 VIN and abs(VNEG) below VIN, from dividers of VPOS, VIN and VIN to VNEG, each with a small lean towards safe.
+     - restart cases 4 (EN low 1 us, unloaded) and 5 (standby with VREF at 0 V, then VREF ramping over 10 us): 133 / 151 / 145 mV and 124 / 148 / 128 mV.
+   * - F4
+     - The power-good did not hold the pump while its own supply was low.
+     - high
+     - fixed
+     - Each comparator reads unsafe without bias and while EN is low; the taps sit near 0.5 V, so the comparators keep deciding in a VDD dip down to about 2 V, and the pump parks before VIN has fallen far.
+     - restart case 8 (VDD to 1.2 V for 10 us, unloaded): 143 / 255 / 161 mV.
+   * - F5
+     - The pump bench would lose its VIN meter once the top is extracted.
+     - medium
+     - open
+     - Belongs to the drawing of the whole IP (a kit metal resistor in the VIN link), which is not drawn yet.
+     - none yet.
+   * - F6
+     - The obvious noise deck reads low or NaN through a fully-on switch.
+     - low
+     - open
+     - Belongs to the noise estimate of the whole IP, not built yet.
+     - none yet.
+   * - F7
+     - The narrower switches lost the 100 uA stretch row at ff_hot.
+     - low
+     - open (stretch row)
+     - A higher clock does not regain it (3.884 V at 7 MHz, 3.895 V at 8 MHz, ff_hot), so it needs wider switches in the drawn core. Not done.
+     - pump bench at 100 uA, stretch row vpos_100ua, printed unmet at ff_hot.
+   * - F8
+     - With EN low and loaded outputs, B floated on Cf's residual charge below the drained VNEG.
+     - high
+     - fixed
+     - Cf is parked empty, S3 and S4 on with S1 off, whenever the pump is held; the LDO stays on 1.3 us after EN falls; once the LDO is off, a keeper holds T at VSS.
+     - restart case 2: 204 / 199 / 244 mV (403.9 mV at ff_hot before the keeper).
+   * - F9
+     - CI would not finish on a 2-core machine.
+     - high
+     - see the CI time below
+     - Restart, startup and pump benches at reltol 1e-3 (figures move by at most 3 mV, 0.09 points and 0.11 dB), restart step capped at 5 ns, startup ends at 20 us, clockgen step cap 0.5 ns, the pump bench without the guard's logic.
+     - run-minutes of the whole CI run by bench, in the design notes.
+   * - F10
+     - A clock stopped with EN high held one phase, so VHI followed a draining VPOS and the restart forward-biased the wells.
+     - high
+     - fixed
+     - Two timers in the guard park the pump when CLK stays low or high for about 0.7 us; the restart goes through the same release as any other. S3 now closes after S6 in every P3.
+     - restart cases 6 and 7 (CLK stopped low and high for 20 us, loaded): 246 / 289 / 276 mV and 244 / 357 / 281 mV.
