@@ -38,6 +38,9 @@ XCneg vneg 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=20 MF=200 m=200
 .save v(vin) v(p1) v(p2) v(p3) v(clk) i(Vsupply) v(vin_core) v(vneg) v(xcore.vhi)
 + v(xcore.g1p) v(xcore.g1n) v(xcore.g2) v(xcore.g3) v(xcore.g4) v(xcore.g5) v(xcore.g6)
 * The step is capped at 0.5 ns: against 0.05 ns it moves no gap by more than 5 ps and runs 2.6 times as fast.
+* reltol is 1e-3: against 1e-4 at tt with VNEG from 0 V the gaps read 20 ps (clkgen) and 47 ps (switch gates)
+* shorter, towards their limit, and the run takes 25.5 s against 42.3 s.
+.options reltol=1e-3
 .tran 0.05n 2.8u 0 0.5n
 
 * LAST CYCLES, EN HIGH

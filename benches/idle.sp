@@ -21,7 +21,12 @@ rclk clk_src clk 1k
 xdut vdd 0 vref en clk vpos vneg vldo agapump
 
 * Outputs start near their unloaded levels, so the window sees no charging current.
-.ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow.ramp)=0
+* The guard's state nodes are held released, as in the restart bench, so that the operating point converges with
+* the presets. reltol is 1e-3, as in the restart bench.
+.ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow.ramp)=0 v(xdut.xguard.xhigh.ramp)=0
++ v(xdut.xguard.xcharge.ramp)={vdd} v(xdut.xguard.xsettle.ramp)={vdd} v(xdut.xguard.xhold.ramp)={vdd}
++ v(xdut.xguard.releasedb)=0 v(xdut.xguard.runb)=0 v(xdut.xguard.xpos.unsafe)=0 v(xdut.xguard.xneg.unsafe)=0
+.options reltol=1e-3
 .tran 0.5n 20u
 .save i(vsup) v(vpos) v(vneg)
 .meas tran isup avg i(vsup) from=10u to=20u

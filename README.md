@@ -36,37 +36,40 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 8bb61a9 with an empty HOME (27.1 min on 8 cores). It ended with SIGNOFF PASS for `signoff run signoff/pump_core.toml` and SIGNOFF OPEN for `signoff run signoff/agapump.toml`, whose one open row, restart_junction, is listed in `signoff/pending` (figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Mismatch rows give the range over their samples.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 00092c2 with an empty HOME (26.8 min on 8 cores). It ended with SIGNOFF PASS for both `signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, and `signoff/pending` lists no row (figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO, the pump guard and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
-| VPOS at 50 uA | at least 3.9 V | 4.135 V | 4.155 V | 4.111 V | pump | extracted core |
-| VNEG at 50 uA | at most -1.8 V | -1.959 V | -1.981 V | -1.931 V | pump | extracted core |
-| efficiency from VIN | at least 55% | 62.7% | 63.4% | 61.8% | pump | extracted core |
-| VPOS ripple | at most 100 mV | 66.9 mV | 59.8 mV | 75.8 mV | pump | extracted core |
-| supply rejection at 50 kHz | at least 22 dB | 29.3 dB | 27.9 dB | 30.5 dB | pump | extracted core |
-| VPOS at 100 uA (stretch) | at least 3.9 V | 3.908 V | 3.942 V | 3.866 V, **missed** | pump | extracted core |
-| start-up margin from ground | at least 0 mV | 159 mV | 181 mV | 131 mV | startup | extracted core |
-| start-up time to 90% (stretch) | at most 30 us | 4.76 us | 5.60 us | 3.94 us | startup | extracted core |
-| start-up junction forward bias | at most 400 mV | 202 mV | 191 mV | 275 mV | startup | extracted core |
-| start-up with 1.62 V logic | at least 0 mV |  |  | 131 mV | startup | extracted core |
-| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | 182 mV | | startup | extracted core |
-| restart margin, four cases | at least 0 mV | 159 mV | 181 mV | 131 mV | restart | extracted core |
-| restart junction forward bias, four cases | at most 400 mV | 1187 mV, **missed** | 801 mV, **missed** | 1093 mV, **missed** | restart | extracted core |
-| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 68.9 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
+| VPOS at 50 uA | at least 3.9 V | 4.133 V | 4.153 V | 4.108 V | pump | extracted core |
+| VNEG at 50 uA | at most -1.8 V | -1.956 V | -1.978 V | -1.928 V | pump | extracted core |
+| efficiency from VIN | at least 55% | 61.6% | 62.3% | 60.6% | pump | extracted core |
+| VPOS ripple | at most 100 mV | 67.5 mV | 60.3 mV | 76.5 mV | pump | extracted core |
+| supply rejection at 50 kHz | at least 22 dB | 29.4 dB | 27.7 dB | 30.6 dB | pump | extracted core |
+| VPOS at 100 uA (stretch) | at least 3.9 V | 3.905 V | 3.939 V | 3.863 V, **missed** | pump | extracted core |
+| start-up margin from ground | at least 0 mV | 156 mV | 178 mV | 128 mV | startup | extracted core |
+| start-up time to 90% (stretch) | at most 30 us | 4.60 us | 5.60 us | 4.10 us | startup | extracted core |
+| start-up junction forward bias | at most 300 mV | 217 mV | 189 mV | 231 mV | startup | extracted core |
+| start-up with 1.62 V logic | at least 0 mV |  |  | 128 mV | startup | extracted core |
+| start-up with 1.62 V logic at 3.6 V | at least 0 mV | | 180 mV | | startup | extracted core |
+| restart margin, nine cases | at least 0 mV | 149 to 344 mV | 156 to 349 mV | 125 to 338 mV | restart | extracted core |
+| restart junction forward bias, nine cases | at most 400 mV | 124 to 246 mV | 146 to 357 mV | 128 to 281 mV | restart | extracted core |
+| restart pump-enable rises, nine cases | exactly 1 | 1 | 1 | 1 | restart | extracted core |
+| power-up junction forward bias (restart case 0) | at most 300 mV | 244 mV | 186 mV | 205 mV | restart | extracted core |
+| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
 | LDO loop gain at 50 kHz, pump load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
-| LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.194 to 2.210 V over the three corners | | | ldo_dc | schematic |
-| clock gap, 20 samples a corner | at least 2 ns | 3.61 to 4.96 ns over the three corners | | | clockgen | schematic clock generator, extracted core as load |
-| switch-gate gap, 20 samples a corner | at least 2 ns | 2.99 to 4.27 ns over the three corners | | | clockgen | extracted core |
-| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.51 ns | 4.16 ns | 3.02 ns | clockgen | extracted core |
-| supply current, outputs unloaded | at most 400 uA | 286 uA | | | idle | extracted core |
+| LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc | schematic |
+| clock gap, 20 samples a corner | at least 2 ns | 4.25 to 4.37 ns | 4.95 to 5.10 ns | 3.71 to 3.81 ns | clockgen | schematic clock generator, extracted core as load |
+| switch-gate gap, 20 samples a corner | at least 2 ns | 3.60 to 3.71 ns | 4.25 to 4.41 ns | 3.10 to 3.19 ns | clockgen | extracted core |
+| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.64 ns | 4.30 ns | 3.13 ns | clockgen | extracted core |
+| supply current, outputs unloaded | at most 400 uA | 296 uA | | | idle | extracted core |
+| core VNEG, core bench | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | pump_core | extracted core |
 | model VPOS against the transistors | at most 3% | 0.06% | 0.06% | 0.07% | model | model and extracted core |
-| model VPOS at 50 uA | at least 3.9 V | 4.133 V | 4.153 V | 4.108 V | model | model |
-| model VNEG at 50 uA | at most -1.8 V | -1.965 V | -1.987 V | -1.938 V | model | model |
+| model VPOS at 50 uA | at least 3.9 V | 4.132 V | 4.153 V | 4.108 V | model | model |
+| model VNEG at 50 uA | at most -1.8 V | -1.965 V | -1.986 V | -1.938 V | model | model |
 
-The restart junction row misses in the restarts with charged outputs: the pump starts switching while VIN is still ramping, and B rises above VIN (S5's p+ drain in its VIN n-well). The VIN power-good cell (`vin_good`, in `ldo_good`) that holds the pump until VIN reaches 2.0 V is drawn as a schematic but not joined, because with it the operating point of every deck with preset outputs fails (design notes). The 100 uA stretch row misses at ff_hot since the switches were narrowed to 0.6 of their former widths for efficiency.
+The restart bench runs nine sequences (power-up with EN high, EN low for 1 us and 20 us with the outputs loaded and unloaded, a standby with the reference off, CLK stopped low and high, and a VDD dip to 1.2 V), and in each the pump's enable rises exactly once and no plate or well junction forward-biases by more than 400 mV. The pump bench drives RUN from EN and grounds PARK, as a released guard does, and carries the guard's sense dividers as load, so its efficiency counts their current. The 100 uA stretch row misses at ff_hot since the switches were narrowed to 0.6 of their former widths for efficiency, and a higher clock does not regain it (design notes).
 
-`make rc` runs the core bench on the extraction with wire and via resistance beside the capacitance-only one. On the redrawn core it loses 15 mV of VPOS, 12 to 13 mV of VNEG and at most 0.03 points of efficiency at tt and ff_hot (design notes). The core takes 198,507 um2. DRC (KLayout and Magic) finds no error, netgen's LVS matches, and the three planted faults are caught in the same run. The crossings outside CI in `doc/crossings.md` and the curves were not rerun on this design point.
+`make rc` runs the core bench on the extraction with wire and via resistance beside the capacitance-only one. On the final core it loses 15 mV of VPOS, 12 mV of VNEG and at most 0.02 points of efficiency at tt and ff_hot (design notes). The core takes 200,530 um2. DRC (KLayout and Magic) finds no error, netgen's LVS matches, and the three planted faults are caught in the same run. The crossings outside CI in `doc/crossings.md`, the model sweeps and the curves were not rerun on this circuit.
 
 ## Model
 
@@ -94,6 +97,7 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
 | `make curves` | draws the datasheet's start-up and LDO loop curves (`doc/startup.png`, `doc/ldo_loop.png`) with matplotlib from the runs that `make signoff` leaves in `build/signoff/agapump/spec` |
 | `make sweeps` | runs the model bench at tt and ff_hot, then the model over frequency, switch width and load (`build/sweeps/*.csv`, `doc/model_sweeps.png`, `doc/model_load.png`) |
 | `signoff sim signoff/agapump.toml model --corner tt` | the model bench at one corner: block parameters, model and transistor pump run, with the agreement |
+| `signoff sim benches/guard_design.toml guard --corner tt` | the pump guard alone: the rail levels at which its junction sense parks the pump |
 | `python3 -m sizing.size` | prints the frequency, switch widths, gate-charge loads and predicted rails at typical and at the worst VNEG corner, with the reason for each drawn width that departs from them |
 | `$PYTHON_EXE layout/render.py build/layout/pump_core.gds doc/pump_core_layout.png` | renders the drawn core |
 
@@ -103,10 +107,10 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (LDO core, divider, EN receiver, clock cells, level shifters, well selector, switches) |
-| `spice/` | upper levels: `ldo`, `clkgen`, `pump_core`, `pump`, `agapump` |
+| `xschem/` | leaf cells (LDO core, divider, EN receiver, guard cells, clock cells, level shifters, well selector, switches, plate keeper) |
+| `spice/` | upper levels: `ldo`, `pump_guard`, `clkgen`, `pump_core`, `pump`, `agapump` |
 | `layout/` | the Magic script that draws the pump core, and its renderer |
-| `benches/` | ngspice testbenches, one per bench of the sign-off configurations, the model bench's decks (`benches/model/`) and the pump core's design deck |
+| `benches/` | ngspice testbenches, one per bench of the sign-off configurations, the model bench's decks (`benches/model/`), and the design decks of the pump core and of the guard (`benches/guard_design.toml`, outside CI) |
 | `model/` | the real-number model (SystemVerilog), its block extraction, its bench and its sweeps |
 | `plots/` | the datasheet's curve script (`make curves`) |
 | `measure/` | gap, pump, start-up and restart measurements that the benches call after each run |

@@ -1,5 +1,7 @@
 # Crossing corners
 
+The figures below come from the circuit before the pump guard, the plate keeper and the split T-plate phases. The crossings were not rerun on the present circuit, so they do not judge it.
+
 The locked corners pair slow transistors with the cold, low-supply end and fast transistors with the hot, high-supply end. The crossings below take the other pairings of the specification's ranges, once each, outside CI. Each block's shortest bench runs at each crossing, and the pump bench runs at every crossing as well, because slow transistors with low passives at 85 C is the worst case for VPOS and VNEG in the plan (R3).
 
 | crossing | transistors | supply | temperature | passives | EN and CLK |

@@ -7,7 +7,7 @@ agapump is a dual-rail charge pump for a SKY130 CMOS image sensor. Its own LDO r
 - Three-phase non-overlapping clock generator with at least 2 ns gaps at the switch gates
 - Break-before-make level shifters that drive each switch gate between its own rails, with the VNEG shifters working before VNEG exists
 - g5v0d10v5 switches, with the NMOS that see VNEG in isolated p-wells over deep n-well
-- Start-up from both rails at ground and restart with the outputs still charged
+- Start-up from both rails at ground, and safe restarts with the outputs still charged after EN low, a stopped clock, a supply dip or a late reference
 - No trimming, so every figure here is untrimmed
 
 agapump contains no synthesised logic. The clock generator, its toggle and the level shifters are transistor circuits and are simulated in every bench that runs the pump, so there is no RTL and no OpenROAD flow.
@@ -94,21 +94,31 @@ The efficiency row is the tightest, with 0.7 points to spare at ff_hot. Magic mo
 
 ## Start-up and restart
 
-With EN low the LDO is off and VIN sits at ground. When EN rises, the LDO's Miller capacitor limits the slew of VIN, and the clock generator starts switching once VIN passes its logic threshold, so the pump starts soft with VIN. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost, so no well or substrate junction forward-biases by more than 311 mV at any corner (row junction_forward). Both rails are within 90% of their final values 2.9 to 4.1 us after EN rises (curve below).
+The pump guard, in the VDD domain, parks the pump whenever it must not switch: while EN is low, when CLK has stayed low or high for about 0.7 us, and when a boost would forward-bias a plate junction. Parked, S3 and S4 hold both plates of Cf at VSS, so Cf is empty. The guard releases the pump once VPOS is below 2 VIN and abs(VNEG) below VIN, each with a small lean towards safe (static trip points 0.16 to 0.25 V and 0.04 to 0.07 V over the corners, guard alone). Cf then refills from VIN, and the pump runs once the junction sense reads safe again. A start from ground is therefore released at once and starts soft with VIN. Without bias, and while EN is low, the guard reads unsafe, so it holds the pump whenever it cannot decide. After EN falls, the LDO stays on for about 1.3 us, until Cf is empty, and a keeper then holds T at VSS for the rest of the standby.
 
-We built neither the VIN power-good hold nor the EN-low discharge of the plan, because the restart bench showed that neither is needed (plan review R6 and R7):
+With EN low the LDO is off and VIN sits at ground, and VPOS and VNEG keep their charge apart from their loads. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost.
 
-- In power-up with EN already high and VDD ramping from 0 in 10 us (case 0), VIN falls no lower than 1.994, 1.962 and 2.000 V at tt, ss_cold and ff_hot once it has reached 2.0 V, so the clock generator and the shifters keep their logic levels without a hold.
-- EN low leaves VPOS and VNEG charged. VPOS falls from 4.2 to 3.6 V during 1 us of EN low, 0.25 V of it by the 50 uA load and the rest back through the pump into VIN and out through the LDO's discharge NMOS. When EN rises again the shifters switch with VHI still at VPOS, and VPOS is back at 4.0 V 2 us later.
-- The largest cycle-mean current from VIN while the outputs recharge after 20 us of EN low (case 2) is 1.48, 1.43 and 1.50 mA at tt, ss_cold and ff_hot.
+The restart bench holds nine sequences with charged outputs, each ending 8 us after its event:
 
-Every case ends with the margin of the restart row (176, 198 and 149 mV), 30 us after its event. Figures come from the restart bench of the same CI run on the extracted core, except the VPOS droop and recovery, which come from the design notes (schematic core).
+| case | sequence | outputs |
+|---|---|---|
+| 0 | VDD ramps from 0 in 10 us with EN high | at ground, loaded |
+| 1 | EN low for 1 us | charged, loaded |
+| 2 | EN low for 20 us | charged, loaded |
+| 3 | EN low for 20 us | charged, unloaded |
+| 4 | EN low for 1 us | charged, unloaded |
+| 5 | EN low with VREF at 0 V for 5 us, then EN high with VREF ramping to 1.2 V in 10 us | charged, unloaded |
+| 6 | CLK stopped low for 20 us with EN high | charged, loaded |
+| 7 | CLK stopped high for 20 us with EN high | charged, loaded |
+| 8 | VDD dips to 1.2 V for 10 us (2 us edges) with EN high | charged, unloaded |
+
+In every case at every corner the pump's enable rises exactly once (row restart_enable) and the largest junction forward bias stays within 400 mV (row restart_junction), and within 300 mV for the start from ground (restart_junction_ground and junction_forward). The figures are in the table above and in the design notes.
 
 ## EN and CLK
 
-EN is received by a ratioed inverter in the VDD domain that trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V, so 1.62 V logic is enough at every supply (rows function_en_1v62 and function_en_1v62_slow). EN low forces P1 through the NOR loop and resets the toggle only while P1 is asserted, so EN may fall at any point of the cycle without an overlap of phases. The clockgen bench drops EN inside a P2 and inside a P3, and the gap rows above include those events.
+EN is received by a ratioed inverter in the VDD domain that trips between 0.87 and 1.19 V over process, -20 to 85 C and 3.0 to 3.6 V, so 1.62 V logic is enough at every supply (rows function_en_1v62 and function_en_1v62_slow). The guard's RUN forces P1 through the NOR loop and resets the toggle only while P1 is asserted, so the pump may be held at any point of the cycle without an overlap of phases. The clockgen bench drops its enable inside a P2 and inside a P3, and the gap rows above include those events. The park sequence itself (S1 off, then S3 on two delay cells later) is not measured by a gap row.
 
-CLK sets the phases directly: P1 (charge) while CLK is high, then boost or invert on alternate low halves. The switch widths and Cf are sized for 6 MHz by the sizing script, which puts the clock at the edge of complete charging of Cf. Every bench that runs the clock generator drives CLK at 6 MHz with 50% duty. Other frequencies, other duty cycles and a stopped clock with EN high are not characterised on the transistors.
+CLK sets the phases directly: P1 (charge) while CLK is high, then boost or invert on alternate low halves. The switch widths and Cf are sized for 6 MHz by the sizing script, which puts the clock at the edge of complete charging of Cf. Every bench that runs the clock generator drives CLK at 6 MHz with 50% duty. A clock that stops in either level parks the pump (restart cases 6 and 7). Other frequencies and duty cycles are not characterised on the transistors, apart from the 100 uA runs at 7 and 8 MHz in the design notes.
 
 ## Curves
 
@@ -160,7 +170,7 @@ The drawn pump core takes 198,507 um2 (pump_core.area_um2 of `signoff run signof
 
 - The LDO, the clock generator and the output capacitors (Cpos, Cneg and C_LDO) are schematic only. They are not drawn, so they have no DRC, LVS or extracted wiring, and their area is not known.
 - The crossings of the supply, temperature and passive ranges outside the locked corners, and the long sweeps, run outside CI. Their results, misses included, are in `doc/crossings.md`. Each crossing ran once, without mismatch.
-- `signoff/pending` lists restart_junction: a restart with the outputs charged forward-biases B above VIN by up to 1187 mV (CI run of 8bb61a9), because the VIN power-good that would hold the pump until VIN is up is not joined yet.
-- VPOS at 100 uA, a stretch row, misses at ff_hot (3.866 V against 3.9 V, CI run of 8bb61a9).
+- The pump guard is schematic only, like the LDO and the clock generator. Its trip points come from its design deck (`benches/guard_design.sp`, run outside CI), not from a CI row.
+- VPOS at 100 uA, a stretch row, misses at ff_hot. A higher clock does not regain it (3.884 V at 7 MHz and 3.895 V at 8 MHz, design notes).
 - The model's efficiency sweeps and load curve run outside CI (`make sweeps`). Only its VPOS at 50 uA is compared with the transistors, at the three corners.
 - The noise of the clocked circuit is not simulated, and no estimate from .noise has been made either.

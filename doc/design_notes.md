@@ -66,7 +66,7 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 The pump guard (`pump_guard`, VDD domain) decides when the pump may switch. It parks the pump (RUN low, PARK high) whenever EN is low, the clock has stopped for about 0.7 us in either level, or a boost would forward-bias a plate junction. Parked, S3 and S4 hold T and B at VSS, so Cf is empty and stays empty whatever VIN does. The LDO stays on about 1.3 us after EN falls, long enough for Cf to empty.
 
-- Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF.
+- Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (`signoff sim benches/guard_design.toml guard --corner CORNER`, guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF.
 - A release latches for 1 us after RUN rises, whatever the junction sense reads, because refilling an empty Cf from VIN dips VIN by about 0.5 V. RUN itself rises once the junction sense reads safe again at least 0.3 us after the release, and then holds until the next park. A start from ground therefore runs at once and keeps its soft start, and a restart with charged outputs waits for VIN to recover from the refill.
 - Parking uses the T-plate switches on phases of their own (P1T for S1, P3T for S3). While parked, S1 goes off first, and S3 follows two clock delay cells later, with S4 on as in P1. Leaving the park runs the other way round.
 
