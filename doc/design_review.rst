@@ -3,7 +3,7 @@ Plan review
 
 The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, D1 to D6 from a reading of the first landed circuit, E1 to E6 from a reading of the drawn core, and F1 to F10 from a reading of the redrawn core and the VIN power-good. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
-Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
+Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the fixed E2 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit a6ac1b9, extracted core, unless a row names another run. Those of E1, E3 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from t
      - high
      - fixed
      - The pump guard parks the pump with Cf empty and releases it only when the junctions allow (F3, F4, F8, F10). The VIN power-good was removed. The restart deck holds the guard's state nodes with ``.ic``, so that its operating point converges with preset outputs.
-     - project row restart_junction over nine cases, met: case 1 137 / 146 / 145 mV, case 2 204 / 199 / 244 mV, case 3 133 / 151 / 141 mV (signoff sim runs, extracted core; was 1187 / 801 / 1088 mV for case 3 in the CI run of 8bb61a9).
+     - project row restart_junction over nine cases, met: case 1 137 / 146 / 144 mV, case 2 204 / 199 / 244 mV, case 3 133 / 151 / 140 mV (was 1187 / 801 / 1088 mV for case 3 in the CI run of 8bb61a9).
    * - E3
      - The restart row repeated the steady state and judged no junction.
      - medium
@@ -194,19 +194,19 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from t
      - medium
      - fixed
      - The guard releases a start from ground at once, and RUN waits only for the junction sense, so the pump starts while VIN is still ramping.
-     - startup junction_forward (now at most 300 mV) 216 / 189 / 231 mV; restart case 0, row restart_junction_ground (at most 300 mV), 239 / 185 / 204 mV (signoff sim runs, extracted core). The four crossings were not rerun.
+     - startup junction_forward (now at most 300 mV) 217 / 189 / 231 mV; restart case 0, row restart_junction_ground (at most 300 mV), 244 / 186 / 205 mV. The four crossings were not rerun.
    * - F3
      - The power-good followed VREF and released with the plates exposed when the outputs were charged.
      - high
      - fixed
      - The VREF power-good was removed. The guard releases on the junctions: VPOS below 2 VIN and abs(VNEG) below VIN, from dividers of VPOS, VIN and VIN to VNEG, each with a small lean towards safe.
-     - restart cases 4 (EN low 1 us, unloaded) and 5 (standby with VREF at 0 V, then VREF ramping over 10 us): 133 / 151 / 145 mV and 124 / 148 / 128 mV.
+     - restart cases 4 (EN low 1 us, unloaded) and 5 (standby with VREF at 0 V, then VREF ramping over 10 us): 133 / 151 / 145 mV and 124 / 147 / 128 mV.
    * - F4
      - The power-good did not hold the pump while its own supply was low.
      - high
      - fixed
      - Each comparator reads unsafe without bias and while EN is low; the taps sit near 0.5 V, so the comparators keep deciding in a VDD dip down to about 2 V, and the pump parks before VIN has fallen far.
-     - restart case 8 (VDD to 1.2 V for 10 us, unloaded): 143 / 255 / 161 mV.
+     - restart case 8 (VDD to 1.2 V for 10 us, unloaded): 144 / 255 / 161 mV.
    * - F5
      - The pump bench would lose its VIN meter once the top is extracted.
      - medium
@@ -234,12 +234,12 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of E1 to E6 come from t
    * - F9
      - CI would not finish on a 2-core machine.
      - high
-     - see the CI time below
-     - Restart, startup and pump benches at reltol 1e-3 (figures move by at most 3 mV, 0.09 points and 0.11 dB), restart step capped at 5 ns, startup ends at 20 us, clockgen step cap 0.5 ns, the pump bench without the guard's logic.
-     - run-minutes of the whole CI run by bench, in the design notes.
+     - fixed
+     - Restart, startup, idle, pump and clockgen benches at reltol 1e-3 (figures move by at most 3 mV, 0.09 points, 0.11 dB and 47 ps towards the gap limit), restart step capped at 5 ns, startup ends at 20 us, clockgen step cap 0.5 ns, and the pump bench without the guard's logic (its dividers stay as load).
+     - ``.ci/run`` on a clean clone of a6ac1b9: 23.9 min on 8 cores, about 160 run-minutes with the nine restart cases (restart 51.6, pump 34.5, clockgen 23.9, startup 23.3, faults 8.5, model 6.7, pump_core 5.8, idle 4.7).
    * - F10
      - A clock stopped with EN high held one phase, so VHI followed a draining VPOS and the restart forward-biased the wells.
      - high
      - fixed
      - Two timers in the guard park the pump when CLK stays low or high for about 0.7 us; the restart goes through the same release as any other. S3 now closes after S6 in every P3.
-     - restart cases 6 and 7 (CLK stopped low and high for 20 us, loaded): 246 / 289 / 276 mV and 244 / 357 / 281 mV.
+     - restart cases 6 and 7 (CLK stopped low and high for 20 us, loaded): 246 / 289 / 276 mV and 244 / 357 / 281 mV; the pump's enable rises once in every case (row restart_enable).

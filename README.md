@@ -36,7 +36,7 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit 00092c2 with an empty HOME (26.8 min on 8 cores). It ended with SIGNOFF PASS for both `signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, and `signoff/pending` lists no row (figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO, the pump guard and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone of commit a6ac1b9 with an empty HOME (23.9 min on 8 cores, 160 run-minutes). It ended with SIGNOFF PASS for both `signoff run signoff/agapump.toml` and `signoff run signoff/pump_core.toml`, and `signoff/pending` lists no row (figures in `build/signoff/NAME/spec/values.csv`). The pump core is drawn (`doc/pump_core_layout.png`), and every bench simulates its layout extracted for capacitance, so the rows marked extracted are judged on the drawn core. The LDO, the pump guard and the clock generator are schematics. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries `pump_core, extracted by Magic`. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
@@ -58,10 +58,10 @@ The figures below come from the whole sign-off run of `.ci/run` on a clean clone
 | LDO phase margin, 10 uA and 1 mA | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
 | LDO loop gain at 50 kHz, pump load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
 | LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | ldo_dc | schematic |
-| clock gap, 20 samples a corner | at least 2 ns | 4.25 to 4.37 ns | 4.95 to 5.10 ns | 3.71 to 3.81 ns | clockgen | schematic clock generator, extracted core as load |
-| switch-gate gap, 20 samples a corner | at least 2 ns | 3.60 to 3.71 ns | 4.25 to 4.41 ns | 3.10 to 3.19 ns | clockgen | extracted core |
-| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.64 ns | 4.30 ns | 3.13 ns | clockgen | extracted core |
-| supply current, outputs unloaded | at most 400 uA | 296 uA | | | idle | extracted core |
+| clock gap, 20 samples a corner | at least 2 ns | 4.23 to 4.36 ns | 4.89 to 5.04 ns | 3.70 to 3.80 ns | clockgen | schematic clock generator, extracted core as load |
+| switch-gate gap, 20 samples a corner | at least 2 ns | 3.56 to 3.67 ns | 4.16 to 4.31 ns | 3.08 to 3.18 ns | clockgen | extracted core |
+| switch-gate gap, VNEG from 0 V | at least 2 ns | 3.59 ns | 4.22 ns | 3.10 ns | clockgen | extracted core |
+| supply current, outputs unloaded | at most 400 uA | 297 uA | | | idle | extracted core |
 | core VNEG, core bench | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | pump_core | extracted core |
 | model VPOS against the transistors | at most 3% | 0.06% | 0.06% | 0.07% | model | model and extracted core |
 | model VPOS at 50 uA | at least 3.9 V | 4.132 V | 4.153 V | 4.108 V | model | model |

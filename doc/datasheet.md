@@ -59,38 +59,39 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and c
 
 ## Electrical characteristics
 
-Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, c63ab1c" is `.ci/run` on a clean clone of commit c63ab1c with an empty HOME, which ended with SIGNOFF PASS for both configurations. Every circuit figure in it equals that of the earlier run of d21d2f3. The run ".ci/run, 8bb61a9" is the same command on a clean clone of 8bb61a9, with the redrawn core, the narrower switches and the reworked level shifters. It ended with SIGNOFF PASS for pump_core and SIGNOFF OPEN for agapump, whose one open row is restart_junction. Rows that still name c63ab1c were not updated to that run.
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples, and the restart rows the range over their nine cases. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest (LDO, pump guard, clock generator, output capacitors) is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, a6ac1b9" is `.ci/run` on a clean clone of that commit with an empty HOME, which ended with SIGNOFF PASS for both configurations.
 
 | row | condition | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.135 V | 4.155 V | 4.111 V | extracted | .ci/run, 8bb61a9 |
-| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.959 V | -1.981 V | -1.931 V | extracted | .ci/run, 8bb61a9 |
-| efficiency | from the 2.2 V rail to both outputs, clkgen and shifters counted | at least 55% | 62.7% | 63.4% | 61.8% | extracted | .ci/run, 8bb61a9 |
-| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 66.9 mV | 59.8 mV | 75.8 mV | extracted | .ci/run, 8bb61a9 |
-| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.3 dB | 27.9 dB | 30.5 dB | extracted | .ci/run, 8bb61a9 |
-| vpos_100ua (stretch) | 100 uA on each rail | at least 3.9 V | 3.990 V | 4.026 V | 3.946 V | extracted | .ci/run, c63ab1c |
-| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | | | extracted | .ci/run, c63ab1c |
-| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run, c63ab1c |
-| function_en_1v62 | as function, 1.62 V logic | at least 0 mV | | | 149 mV | extracted | .ci/run, c63ab1c |
-| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV | | 200 mV | | extracted | .ci/run, c63ab1c |
-| startup_time (stretch) | both rails within 90% after EN rises | at most 30 us | 3.43 us | 4.10 us | 2.93 us | extracted | .ci/run, c63ab1c |
-| junction_forward | largest well or substrate junction forward bias in start-up | at most 400 mV | 219 mV | 194 mV | 311 mV | extracted | .ci/run, c63ab1c |
-| restart | worst of power-up with EN high and EN low for 1 us and 20 us | at least 0 mV | 176 mV | 198 mV | 149 mV | extracted | .ci/run, c63ab1c |
-| idle_current | VDD current, outputs unloaded | at most 400 uA | 312 uA | | | extracted | .ci/run, c63ab1c |
-| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 67.5 / 75.2 deg | 70.0 / 75.0 deg | 64.9 / 75.7 deg | schematic | .ci/run, c63ab1c |
-| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run, c63ab1c |
-| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run, c63ab1c |
-| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.13 to 4.24 ns | 4.81 to 4.96 ns | 3.61 to 3.69 ns | extracted | .ci/run, c63ab1c |
-| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.34 to 3.44 ns | 3.99 to 4.12 ns | 2.85 to 2.92 ns | extracted | .ci/run, c63ab1c |
-| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.37 ns | 4.01 ns | 2.87 ns | extracted | .ci/run, c63ab1c |
-| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.976 V | -1.999 V | -1.947 V | extracted | .ci/run, c63ab1c |
-| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.12% | 0.12% | 0.13% | model | .ci/run, c63ab1c |
-| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.160 V | 4.182 V | 4.133 V | model | .ci/run, c63ab1c |
-| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.975 V | -1.997 V | -1.947 V | model | .ci/run, c63ab1c |
-| efficiency, model | 50 uA on each rail | none | 56.1% | 57.1% | 54.7% | model | .ci/run, c63ab1c |
-| VPOS ripple, model | 50 uA on each rail | none | 84.3 mV | 74.7 mV | 96.1 mV | model | .ci/run, c63ab1c |
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.133 V | 4.153 V | 4.108 V | extracted | .ci/run, a6ac1b9 |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.956 V | -1.978 V | -1.928 V | extracted | .ci/run, a6ac1b9 |
+| efficiency | from the 2.2 V rail to both outputs, clkgen, shifters and the guard's dividers counted | at least 55% | 61.6 % | 62.3 % | 60.6 % | extracted | .ci/run, a6ac1b9 |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 67.5 mV | 60.3 mV | 76.5 mV | extracted | .ci/run, a6ac1b9 |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 27.7 dB | 30.6 dB | extracted | .ci/run, a6ac1b9 |
+| vpos_100ua | 100 uA on each rail (stretch) | at least 3.9 V | 3.905 V | 3.939 V | 3.863 V | extracted | .ci/run, a6ac1b9 |
+| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 156 mV |  |  | extracted | .ci/run, a6ac1b9 |
+| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 156 mV | 178 mV | 128 mV | extracted | .ci/run, a6ac1b9 |
+| function_en_1v62 | as function, 1.62 V logic | at least 0 mV |  |  | 128 mV | extracted | .ci/run, a6ac1b9 |
+| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV |  | 180 mV |  | extracted | .ci/run, a6ac1b9 |
+| startup_time | both rails within 90% after EN rises (stretch) | at most 30 us | 4.60 us | 5.60 us | 4.10 us | extracted | .ci/run, a6ac1b9 |
+| junction_forward | largest well or substrate junction forward bias in start-up | at most 300 mV | 217 mV | 189 mV | 231 mV | extracted | .ci/run, a6ac1b9 |
+| restart | margin at the end of each of the nine restart cases | at least 0 mV | 149 to 344 mV | 156 to 349 mV | 125 to 338 mV | extracted | .ci/run, a6ac1b9 |
+| restart_junction | largest junction forward bias in each restart case | at most 400 mV | 124 to 246 mV | 146 to 357 mV | 128 to 281 mV | extracted | .ci/run, a6ac1b9 |
+| restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 244 mV | 186 mV | 205 mV | extracted | .ci/run, a6ac1b9 |
+| restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | .ci/run, a6ac1b9 |
+| idle_current | VDD current, outputs unloaded | at most 400 uA | 297 uA |  |  | extracted | .ci/run, a6ac1b9 |
+| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | .ci/run, a6ac1b9 |
+| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run, a6ac1b9 |
+| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run, a6ac1b9 |
+| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.23 to 4.36 ns | 4.89 to 5.04 ns | 3.70 to 3.80 ns | extracted | .ci/run, a6ac1b9 |
+| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.56 to 3.67 ns | 4.16 to 4.31 ns | 3.08 to 3.17 ns | extracted | .ci/run, a6ac1b9 |
+| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.59 ns | 4.22 ns | 3.10 ns | extracted | .ci/run, a6ac1b9 |
+| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | extracted | .ci/run, a6ac1b9 |
+| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.06 % | 0.06 % | 0.07 % | model | .ci/run, a6ac1b9 |
+| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.132 V | 4.153 V | 4.108 V | model | .ci/run, a6ac1b9 |
+| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.965 V | -1.986 V | -1.938 V | model | .ci/run, a6ac1b9 |
 
-The efficiency row is the tightest, with 0.7 points to spare at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, schematic LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement. Its efficiency reads about one point below the transistors' and its ripple 6 to 7 mV above, because it takes the VPOS gate charge as a steady load where the VHI reservoir carries the edges.
+The efficiency row keeps 5.6 points at ff_hot. It reads 1.1 to 1.2 points below the CI run of 8bb61a9 at every corner, and the guard's sense dividers, about 0.56 uA on each of VPOS, VIN and the VIN to VNEG string, account for about 0.8 points of that by hand estimate. The 100 uA stretch row misses at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, schematic LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement.
 
 ## Start-up and restart
 
@@ -155,7 +156,7 @@ CI simulates the core extracted for capacitance only. `make rc` runs the core be
 
 ## Area
 
-The drawn pump core takes 198,507 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the CI run of 8bb61a9). The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
+The drawn pump core takes 200,530 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the CI run of a6ac1b9). The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
 
 | capacitor | value | units | unit size | plate area | where |
 |---|---|---|---|---|---|

@@ -66,7 +66,7 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 The pump guard (`pump_guard`, VDD domain) decides when the pump may switch. It parks the pump (RUN low, PARK high) whenever EN is low, the clock has stopped for about 0.7 us in either level, or a boost would forward-bias a plate junction. Parked, S3 and S4 hold T and B at VSS, so Cf is empty and stays empty whatever VIN does. The LDO stays on about 1.3 us after EN falls, long enough for Cf to empty.
 
-- Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (`signoff sim benches/guard_design.toml guard --corner CORNER`, guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF.
+- Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (`signoff sim benches/guard_design.toml guard --corner CORNER`, guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF, and the VREF-based power-good (`vin_good`, `ldo_good`) was removed.
 - A release latches for 1 us after RUN rises, whatever the junction sense reads, because refilling an empty Cf from VIN dips VIN by about 0.5 V. RUN itself rises once the junction sense reads safe again at least 0.3 us after the release, and then holds until the next park. A start from ground therefore runs at once and keeps its soft start, and a restart with charged outputs waits for VIN to recover from the refill.
 - Parking uses the T-plate switches on phases of their own (P1T for S1, P3T for S3). While parked, S1 goes off first, and S3 follows two clock delay cells later, with S4 on as in P1. Leaving the park runs the other way round.
 
@@ -173,3 +173,6 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
 - The run of c63ab1c adds the model bench (three runs of 2.3 to 4.9 min, the transistor pump run beside the block decks) and its fault (3.0 min at the end). The longest project rows now run first, and the two configurations run side by side. It took 43.7 min, but every run common to both took 1.5 times as long (288 against 191 run-minutes, and one clockgen run alone took 114 s against 66 s under full load before), so the machine was slower. At the earlier speed the run would take about 29 min. The CI time stays in `signoff/pending` with this figure.
 - The clockgen bench ran with its time step capped at its 0.05 ns print step, because ngspice takes the print step as the largest step when none is given. Its 63 runs took 83 of the 217 run-minutes of the run of 615630c. The cap is now 0.2 ns. On the schematic core at tt with VNEG from 0 V (the run of `signoff sim signoff/agapump.toml clockgen --corner tt --samples 0 --schematic`, rerun by hand with each cap), gap_min_ns and gap_switch_min_ns read 4.0793 and 3.6866 ns at 0.05 ns (55.0 s), 4.0765 and 3.6839 ns at 0.1 ns (36.3 s), 4.0753 and 3.6827 ns at 0.2 ns (26.6 s) and 4.0766 and 3.6840 ns at 0.5 ns (20.8 s). No gap moves by more than 5 ps, so the span and the EN events are kept and 0.2 ns is taken for half the run time.
 - The whole `.ci/run` on a clean clone of 8bb61a9 with an empty HOME took 27.1 min on 8 cores and ended with SIGNOFF PASS for pump_core and SIGNOFF OPEN for agapump, whose one open row, restart_junction, is in `signoff/pending`. Run-minutes by bench, as the span of each run folder's file times: clockgen 35.6 (63 runs), restart 65.0 (12 runs, 9 before), pump 35.0, startup 27.3, model 7.4, idle 3.1, ldo_dc and ldo_loop under 1, and the two faults 2.6. The clockgen step cap paid for the three restart runs of the new case.
+- The whole `.ci/run` on a clean clone of 00092c2 with an empty HOME took 26.8 min on 8 cores and ended with SIGNOFF PASS for both configurations, at about 189 run-minutes (span of each run folder's file times): restart 50.3 (27 runs), clockgen 49.5, pump 36.6, startup 17.2, idle 8.7, model 7.1, the Cneg fault 6.6, pump_core 5.5. Its idle run lost the operating point (signoff's note), because the guard's state nodes were not held there.
+- The idle deck now holds them as the restart deck does (296.6 against 296.3 uA at tt), and the clockgen and idle benches run at reltol 1e-3. The whole `.ci/run` on a clean clone of a6ac1b9 with an empty HOME took 23.9 min on 8 cores, ended with SIGNOFF PASS for both configurations and an empty `signoff/pending`, and took about 160 run-minutes: restart 51.6 (27 runs), pump 34.5 (6), clockgen 23.9 (63), startup 23.3 (5), the faults 8.5 (Cneg 8.4), model 6.7 (3), pump_core 5.8 (3), idle 4.7, ldo_dc and ldo_loop under 1. This is under the 180 run-minutes that a 2-core machine can finish within CI's limit.
+
