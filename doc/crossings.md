@@ -1,6 +1,15 @@
 # Crossing corners
 
-The figures below come from the circuit before the pump guard, the plate keeper and the split T-plate phases. The crossings were not rerun on the present circuit, so they do not judge it.
+The start-up bench and restart case 0 (power-up with EN high) were rerun on the present circuit at the four crossings (`python3 crossings/run.py --bench startup` with the four crossings, and `signoff sim crossings/agapump_crossings.toml restart --corner CROSSING --at case=0 --samples 0`, commit eda4629, extracted core):
+
+| crossing | startup margin | startup t90 | startup junction | case 0 margin | case 0 junction |
+|---|---|---|---|---|---|
+| ss_cold_3v6 | 165.9 mV | 4.93 us | 201.8 mV | 166.4 mV | 155.5 mV |
+| ff_hot_3v0 | 142.2 mV | 4.60 us | 224.7 mV | 142.8 mV | 300.4 mV, **missed** |
+| ss_hot_3v0_low_rc | 103.6 mV | 5.26 us | 216.4 mV | 104.1 mV | 265.1 mV |
+| ff_cold_3v6_high_rc | 194.0 mV | 4.43 us | 206.8 mV | 194.5 mV | 161.3 mV |
+
+Restart case 0 at ff_hot_3v0 misses the 300 mV of the power-up row (restart_junction_ground) by 0.4 mV, and it is listed in `signoff/pending` under a project key, since CI does not run the crossings. Every other figure below comes from the circuit before the pump guard, the plate keeper and the split T-plate phases, and was not rerun, so it does not judge the present circuit.
 
 The locked corners pair slow transistors with the cold, low-supply end and fast transistors with the hot, high-supply end. The crossings below take the other pairings of the specification's ranges, once each, outside CI. Each block's shortest bench runs at each crossing, and the pump bench runs at every crossing as well, because slow transistors with low passives at 85 C is the worst case for VPOS and VNEG in the plan (R3).
 

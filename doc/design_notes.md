@@ -84,6 +84,8 @@ Failures met on the way, each from `signoff sim signoff/agapump.toml restart --c
 
 - At ff_hot in case 2 (EN low for 20 us, outputs loaded) B rose 403.9 mV above VIN near the end of the standby (`signoff sim signoff/agapump.toml restart --corner ff_hot --at case=2`). Once both outputs had drained and VIN was at 0 V, nothing drove S3 and S4, and T and B leaked up together towards VHI, which its reservoir holds about 0.67 V above the rails, until B rested on S5's drain junction in the VIN n-well. A 1 um NMOS (`plate_keeper`) now holds T at VSS from the guard's STANDBY, which rises once the LDO is off, and B follows T through the empty Cf. T is a port of the drawn core for this.
 
+- At the ff_hot_3v0 crossing, restart case 0 reads 300.4 mV, 0.4 mV over the power-up row's 300 mV (doc/crossings.md). It is listed in `signoff/pending`. The start-up bench reads at most 224.7 mV at the four crossings.
+
 Run time. The guard adds about 150 devices, and a 10 us pump run at tt took 257 s with it against 161 s without (the same number of time points, 49630 against 48008). The pump bench therefore drives RUN from EN and grounds PARK, as a released guard does, and loads the rails with the guard's divider cell. The restart and startup benches run with reltol 1e-3 and the restart bench with its step capped at 5 ns. Against reltol 1e-4, case 1 at tt moved by at most 2.5 mV (junction 141.5 against 143.9 mV) and ran 2.6 times as fast, and case 0 moved by 3.1 mV. The pump bench also runs at 1e-3: at tt VPOS and VNEG moved by 0.2 mV, efficiency by 0.09 points (61.70 against 61.62%) and rejection by 0.11 dB, and it ran 1.7 times as fast.
 
 ## Pump core layout
