@@ -37,11 +37,7 @@ def restart_case(vpos_end=4.2, vneg_end=-2.0, enable=(2e-6, 3e-6)):
 
     # The park lifts 0.2 us after EN rises (1 us into power-up), and the pump runs 1 us after that.
     release = enable[1] + 0.2e-6 if enable else 1e-6
-    held = time < release
-    if enable:
-        held |= time > enable[0]
-        held &= ~(time > release)
-        held |= (time > enable[0]) & (time < release)
+    held = (time > enable[0]) & (time < release) if enable else time < release
     columns["park"] = np.where(held, 3.3, 0.0)
     columns["run"] = np.where(held | (time < release + 1e-6), 0.0, 3.3)
     return time, columns
