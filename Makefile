@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BLOCKS := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: all netlists layout test pytest signoff startup clean
 
@@ -20,11 +21,16 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 
+# Every script but the shared primitives draws one block into build/layout/BLOCK.gds.
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/pump_core.tcl < /dev/null > magic.log
-	test -s build/layout/pump_core.gds
+	@for block in $(BLOCKS); do \
+	  echo "magic layout/$$block.tcl"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/$$block.tcl < /dev/null > $$block.log 2>&1) || { tail -20 build/layout/$$block.log; exit 1; }; \
+	  test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; echo "no $$block.gds"; exit 1; }; \
+	done
 
 startup: netlists layout
 	signoff sim signoff/agapump.toml startup --corner tt
