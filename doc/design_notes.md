@@ -51,7 +51,10 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 - The sizing equations took incomplete charging as a fraction of VIN, as if Cf recharged from 0 V every cycle. In steady state a charge phase restores the fraction charged of the deficit that the last delivery left, so the transfer drop grows to drop / charged and VIN is untouched. With the narrower switches the old form gave VNEG -1.725 V for the drawn core at the worst VNEG corner, against -1.847 V now (`python3 -m sizing.size`, hand equations with VIN 2% low). The model, which steps the exponential charging, loses 9 mV of VNEG at tt between the first drawn widths and 0.6 of them, in line with the corrected form.
 
-- The 100 uA stretch row misses at ff_hot since the switches were narrowed. A higher clock does not regain it: the pump bench at 100 uA and ff_hot gives 3.884 V at 7 MHz and 3.895 V at 8 MHz (`signoff sim signoff/agapump.toml pump --corner ff_hot --at iload=100u --at fclk=7meg`, and 8meg), because the drawn point already sits near complete charging and the switch resistance takes over. Regaining the row at 6 MHz needs wider switches, which the drawn core and the 60% efficiency aim would have to carry. That was not done, and the row is printed unmet.
+- The 100 uA stretch row misses at ff_hot since the switches were narrowed (3.863 V in the CI run of a6ac1b9, extracted core). Three attempts were made to regain it, all at ff_hot with 100 uA on each rail:
+  - a faster clock on the drawn core: 3.884 V at 7 MHz, 3.895 V at 8 MHz and 3.899 V at 10 MHz (`signoff sim signoff/agapump.toml pump --corner ff_hot --at iload=100u --at fclk=7meg`, and 8meg and 10meg), where VNEG also reads -1.750 V. The drawn point already sits near complete charging, so the switch resistance takes over and the gain flattens out below 3.9 V.
+  - switches 1.33 times as wide at 6 MHz (every device of pump_switches, drivers unchanged), on the schematic core, since the drawn core would have to be redrawn for it: 3.934 V against 3.873 V for the schematic core as drawn, for 0.76 points of efficiency at 50 uA (71.73 against 72.49%), from `signoff sim build/exp/pump_wide.toml pump --corner ff_hot --schematic` and the same run on an unchanged copy of the configuration. Scaled onto the extracted core, that gives about 3.92 V and 59.8% at ff_hot, below the 60% that the efficiency aim keeps, before the wider straps' own capacitance.
+  - The row stays unmet, printed by CI and listed in `signoff/pending` with its best figure. A 1.2 times wider core would just reach 3.9 V with no margin, which does not pay for a redrawn core and the efficiency that it costs.
 
 ## Restart and crossings
 
