@@ -49,8 +49,8 @@ sweeps: netlists layout
 		--blocks tt=build/sweeps/tt/spec/model/tt/parameters.json \
 		--blocks ff_hot=build/sweeps/ff_hot/spec/model/ff_hot/parameters.json
 
-# Core bench on the resistance-and-capacitance extraction beside the capacitance-only one, outside CI.
-# Three simulations run at once: both rc corners, and the two short c runs one after the other.
+# Core and LDO benches on the resistance-and-capacitance extraction beside the capacitance-only one, outside CI.
+# Three simulations run at once: both core rc corners, and the short core c runs and the LDO runs one after the other.
 .PHONY: rc
 rc: netlists layout
 	rm -rf build/rc
@@ -59,11 +59,16 @@ rc: netlists layout
 	for corner in tt ff_hot; do \
 	  signoff sim rc/pump_core_rc.toml pump_core --corner $$corner --out build/rc/rc_$$corner > build/rc/rc_$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for corner in tt ff_hot; do \
+	{ for corner in tt ff_hot; do \
 	  signoff sim signoff/pump_core.toml pump_core --corner $$corner --out build/rc/c_$$corner > build/rc/c_$$corner.log 2>&1 || exit 1; \
-	done & pids="$$pids $$!"; \
+	done; \
+	for corner in tt ff_hot; do \
+	  signoff sim signoff/ldo.toml ldo_block --corner $$corner --out build/rc/ldo_c_$$corner > build/rc/ldo_c_$$corner.log 2>&1 || exit 1; \
+	  signoff sim rc/ldo_rc.toml ldo_block --corner $$corner --out build/rc/ldo_rc_$$corner > build/rc/ldo_rc_$$corner.log 2>&1 || exit 1; \
+	done; } & pids="$$pids $$!"; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/rc/c_tt.log build/rc/c_ff_hot.log build/rc/rc_tt.log build/rc/rc_ff_hot.log; \
+	cat build/rc/ldo_c_tt.log build/rc/ldo_c_ff_hot.log build/rc/ldo_rc_tt.log build/rc/ldo_rc_ff_hot.log; \
 	$(PYTHON) -m rc.table --runs build/rc || status=1; \
 	exit $$status
 

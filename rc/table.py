@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 FIGURES = ("core_vpos", "core_vneg", "core_efficiency_pct")
+LDO_FIGURES = ("vout_1ma",)
 VIEWS = (("c", "capacitance only"), ("rc", "resistance and capacitance"))
 AIM_MV = 20
 AIM_POINTS = 1
@@ -13,14 +14,14 @@ class TableError(Exception):
     pass
 
 
-def figures(log):
-    """The core bench's three figures from one ngspice log."""
+def figures(log, names=FIGURES):
+    """The named figures from one ngspice log, by default the core bench's three."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError as error:
         raise TableError(f"{log}: {error.strerror}") from None
     found = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if not match:
             raise TableError(f"{log}: no {name}")
@@ -33,6 +34,10 @@ def figures(log):
 
 def log_of(runs, view, corner):
     return Path(runs) / f"{view}_{corner}" / "spec" / "pump_core" / corner / "run.log"
+
+
+def ldo_log_of(runs, view, corner):
+    return Path(runs) / f"ldo_{view}_{corner}" / "spec" / "ldo_block" / corner / "run.log"
 
 
 def table(runs, corners):
@@ -56,16 +61,29 @@ def table(runs, corners):
     return "\n".join(lines), misses
 
 
+def ldo_table(runs, corners):
+    lines = ["| corner | view | VLDO at 1 mA (V) |", "|---|---|---|"]
+    for corner in corners:
+        both = {view: figures(ldo_log_of(runs, view, corner), LDO_FIGURES)["vout_1ma"] for view, _ in VIEWS}
+        for view, words in VIEWS:
+            lines.append(f"| {corner} | {words} | {both[view]:.4f} |")
+        lines.append(f"| {corner} | lost to resistance | {1000 * (both['c'] - both['rc']):.1f} mV |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="core bench figures of both extractions side by side")
-    parser.add_argument("--runs", default="build/rc", help="folder of the c_CORNER and rc_CORNER runs")
+    parser = argparse.ArgumentParser(description="core and LDO bench figures of both extractions side by side")
+    parser.add_argument("--runs", default="build/rc", help="folder of the c_CORNER, rc_CORNER, ldo_c_CORNER and ldo_rc_CORNER runs")
     parser.add_argument("--corners", nargs="+", default=["tt", "ff_hot"])
     args = parser.parse_args(argv)
     try:
         text, misses = table(args.runs, args.corners)
+        ldo = ldo_table(args.runs, args.corners)
     except TableError as error:
         sys.exit(f"rc table: {error}")
     print(text)
+    print()
+    print(ldo)
     for miss in misses:
         print(f"missed: {miss}")
     return 1 if misses else 0
