@@ -18,6 +18,14 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    # Magic writes a low tap density marker (81/14) into large top cells; it is no drawn layer.
+    layers = view.begin_layers()
+    while not layers.at_end():
+        if layers.current().source_layer == 81 and layers.current().source_datatype == 14:
+            node = layers.current().dup()
+            node.visible = False
+            view.set_layer_properties(layers, node)
+        layers.next()
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
