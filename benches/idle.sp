@@ -22,10 +22,11 @@ xdut vdd 0 vref en clk vpos vneg vldo agapump
 
 * Outputs start near their unloaded levels, so the window sees no charging current.
 * The guard's state nodes are held released, as in the restart bench, so that the operating point converges with
-* the presets. reltol is 1e-3, as in the restart bench.
-.ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow.ramp)=0 v(xdut.xguard.xhigh.ramp)=0
-+ v(xdut.xguard.xcharge.ramp)={vdd} v(xdut.xguard.xsettle.ramp)={vdd} v(xdut.xguard.xhold.ramp)={vdd}
-+ v(xdut.xguard.releasedb)=0 v(xdut.xguard.runb)=0 v(xdut.xguard.xpos.unsafe)=0 v(xdut.xguard.xneg.unsafe)=0
+* the presets. The guard is drawn, so its inner nets carry the flat names of its extraction (xlow_ramp for
+* xlow.ramp), which signoff does not map below the top level of a deck. reltol is 1e-3, as in the restart bench.
+.ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow_ramp)=0 v(xdut.xguard.xhigh_ramp)=0
++ v(xdut.xguard.xcharge_ramp)={vdd} v(xdut.xguard.xsettle_ramp)={vdd} v(xdut.xguard.xhold_ramp)={vdd}
++ v(xdut.xguard.releasedb)=0 v(xdut.xguard.runb)=0 v(xdut.xguard.xpos_unsafe)=0 v(xdut.xguard.xneg_unsafe)=0
 .options reltol=1e-3
 .tran 0.5n 20u
 .save i(vsup) v(vpos) v(vneg)

@@ -154,6 +154,20 @@ res_terminal $row 0 PBIAS
 res_terminal $row 23 NBEN
 leaf_end_ordered {ENV VDD PBIAS VSS} {ENV NBEN VSS PBIAS VDD}
 
+# SUPPLY CHECK
+# The 2.25 MOhm string matches the bias string, segment for segment.
+leaf_start guard_supply
+place pfet 2 4 1 0 PBIAS VDD SENSE VDD
+place pfet 2 0.5 1 0 SENSE VDD LOWB VDD
+place nfet 1 0.5 1 0 SENSE VSS LOWB VSS
+place pfet 2 0.5 1 0 LOWB VDD OK VDD
+place nfet 1 0.5 1 0 LOWB VSS OK VSS
+set row [leaf_res 24 93.75]
+res_chain $row 0 23
+res_terminal $row 0 SENSE
+res_terminal $row 23 VSS
+leaf_end_ordered {OK VDD PBIAS VSS} {SENSE LOWB VSS PBIAS VDD OK}
+
 # JUNCTION SENSE DIVIDERS
 # Every unit is 0.49 MOhm, ten segments of 50 um. The units of the three strings are interleaved so
 # that each string's centroid sits at the middle, a tap's lower unit near it, and a dummy unit of
@@ -285,18 +299,21 @@ leaf_end {VDD VSS ENVB LDOEN STANDBY}
 # the delays and, at its far right end, the clock watch.
 load pump_guard -silent
 set upper {
-    Xdiv guard_dividers {VSS VSS VPOS VPOS VIN VIN VNEG VNEG ENV ENV ENVB ENVB SPOS SPOS SVIN SVIN SNEG SNEG}
-    Xpos guard_comparator {VDD VDD VSS VSS ENV ENV PBIAS PBIAS SAFE SVIN DANGER SPOS OK OKPOS}
-    Xneg guard_comparator {VDD VDD VSS VSS ENV ENV PBIAS PBIAS SAFE SNEG DANGER VSS OK OKNEG}
+    Xdiv guard_dividers {VSS VSS VPOS VPOS VIN VIN VNEG VNEG ENV ENVQ ENVB ENVQB SPOS SPOS SVIN SVIN SNEG SNEG}
+    Xpos guard_comparator {VDD VDD VSS VSS ENV ENVQ PBIAS PBIAS SAFE SVIN DANGER SPOS OK OKPOS}
+    Xneg guard_comparator {VDD VDD VSS VSS ENV ENVQ PBIAS PBIAS SAFE SNEG DANGER VSS OK OKNEG}
     Xbias guard_bias {VDD VDD VSS VSS ENV ENV PBIAS PBIAS}
     Xrx_enable en_receiver {VDD VDD VSS VSS EN EN ENV ENV ENVB ENVB}
-    Xhold guard_off_delay {VDD VDD VSS VSS ENVB ENVB LDOEN LDOEN STANDBY STANDBY}
+    Xsupply guard_supply {VDD VDD VSS VSS PBIAS PBIAS OK SUPPLYOK}
+    Xhold guard_off_delay {VDD VDD VSS VSS ENVB ENVQB LDOEN LDOEN STANDBY STANDBY}
 }
 set lower {
     Xjunction clk_nand3 {A OKPOS B OKNEG C VDD Y JUNCTIONB VIN VDD VSS VSS}
     Xsafe clk_nand3 {A JUNCTIONB B BLANKB C VDD Y SAFE VIN VDD VSS VSS}
     Xblank clk_nand3 {A RELEASED B SETTLING C VDD Y BLANKB VIN VDD VSS VSS}
-    Xrelease clk_nand3 {A ENV B CLKOK C SAFE Y RELEASEDB VIN VDD VSS VSS}
+    Xgate clk_nand3 {A ENV B SUPPLYOK C VDD Y ENQB VIN VDD VSS VSS}
+    Xenable clk_receiver {A ENQB Y ENVQB YB ENVQ VIN VDD VSS VSS}
+    Xrelease clk_nand3 {A ENVQ B CLKOK C SAFE Y RELEASEDB VIN VDD VSS VSS}
     Xpark clk_receiver {A RELEASEDB Y PARK YB RELEASED VIN VDD VSS VSS}
     Xcharge guard_delay_short {VDD VDD VSS VSS PBIAS PBIAS IN RELEASED OUT CHARGED OUTB CHARGEDB}
     Xrun clk_nand3 {A CHARGED B RUNSET C VDD Y RUNB VIN VDD VSS VSS}
@@ -314,7 +331,7 @@ set sensing 4  ;# leaves of the upper row inside the ring
 # middle with PBIAS between them, the clock watch next to the lower row. PBIAS is the gate of every
 # tail and ramp source, so a kick from a switching net moves the comparators' trip.
 set nets {
-    SPOS SVIN VPOS SNEG VIN VNEG EN LDOEN STANDBY ENVB ENV OKPOS OKNEG VSS PBIAS VDD
+    SPOS SVIN VPOS SNEG VIN VNEG EN LDOEN STANDBY ENVB ENV SUPPLYOK ENQB ENVQB ENVQ OKPOS OKNEG VSS PBIAS VDD
     JUNCTIONB SAFE BLANKB RELEASED SETTLING RELEASEDB CLKOK PARK CHARGED RUNSET RUNB RUN
     STOPLOW STOPHIGH CLKV CLKVB CLK
 }

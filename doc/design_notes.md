@@ -88,6 +88,7 @@ Failures met on the way, each from `signoff sim signoff/agapump.toml restart --c
 - At ff_hot in case 2 (EN low for 20 us, outputs loaded) B rose 403.9 mV above VIN near the end of the standby (`signoff sim signoff/agapump.toml restart --corner ff_hot --at case=2`). Once both outputs had drained and VIN was at 0 V, nothing drove S3 and S4, and T and B leaked up together towards VHI, which its reservoir holds about 0.67 V above the rails, until B rested on S5's drain junction in the VIN n-well. A 1 um NMOS (`plate_keeper`) now holds T at VSS from the guard's STANDBY, which rises once the LDO is off, and B follows T through the empty Cf. T is a port of the drawn core for this.
 
 - At the ff_hot_3v0 crossing, restart case 0 reads 300.4 mV, 0.4 mV over the power-up row's 300 mV (doc/crossings.md). It is listed in `signoff/pending`. The start-up bench reads at most 224.7 mV at the four crossings.
+- At the ff_cold_3v6_high_rc crossing, case 8 (VDD dipping to 1.2 V with EN high) put B 463 mV above VIN (`python3 crossings/run.py`, extracted core, commit 5ebbc15). Once VDD falls under VIN, the LDO stops, and the running pump drains C_LDO at about 0.6 V/us. The divider strings, eight or four units of 0.97 MOhm with their body capacitance, lag that fall by about 0.3 us, so the VIN tap read 0.49 V with VIN at 1.75 V (0.44 V), and the guard parked only after VPOS had passed 2 VIN by more than 0.3 V. A comparator with five times its tail and second-stage current read 465 mV, so the comparator was not the cause. Units of 0.24 MOhm read 158 mV and units of 0.49 MOhm 190 mV (`signoff sim` of restart case 8 at the crossing, schematic guard). The 0.49 MOhm units were kept, because the shorter ones cost about 2.4 points of efficiency in divider current against about 1 point. The same change moved case 0 at ff_hot_3v0 from 300.4 to 307.4 mV with the 0.24 MOhm units.
 
 Run time. The guard adds about 150 devices, and a 10 us pump run at tt took 257 s with it against 161 s without (the same number of time points, 49630 against 48008). The pump bench therefore drives RUN from EN and grounds PARK, as a released guard does, and loads the rails with the guard's divider cell. The restart and startup benches run with reltol 1e-3 and the restart bench with its step capped at 5 ns. Against reltol 1e-4, case 1 at tt moved by at most 2.5 mV (junction 141.5 against 143.9 mV) and ran 2.6 times as fast, and case 0 moved by 3.1 mV. The pump bench also runs at 1e-3: at tt VPOS and VNEG moved by 0.2 mV, efficiency by 0.09 points (61.70 against 61.62%) and rejection by 0.11 dB, and it ran 1.7 times as fast.
 
@@ -147,6 +148,46 @@ The path resistance of each phase was taken from the model bench's switch deck (
 - On this reading every phase is over the 15% budget, although the rails lose only 13 to 15 mV. The deck holds T at the net's named node, which the extraction puts at the T label on the channel track. That adds the T feed to the well selector (a single via stack and about 55 um of 0.4 um metal4, which carry no plate current), so the T-side figures (S1, S2, S3) are high by about that much. The B-side switches read 15 to 27 Ohm. Moving the T label onto the T bar next to S1N would give a fair reading. This was not run.
 
 The whole pump bench on the new drawing (`signoff sim signoff/agapump.toml pump --corner ff_hot`, extracted capacitance) gives VPOS 4.091 V, VNEG -1.913 V, efficiency 56.73%, ripple 80.4 mV and rejection 30.5 dB at 50 uA. At 100 uA VPOS reads 3.846 V, a miss of the 3.9 V stretch row, which the narrower switches cost (3.946 V with the former widths).
+
+## Block layouts
+
+The LDO, the clock generator and the pump guard are drawn like the core, each by its own Magic script (`layout/ldo.tcl`, `layout/clkgen.tcl`, `layout/pump_guard.tcl`) that sources the shared primitives in `layout/lib.tcl`. Each has a configuration of kind analog with one row on the block alone, and the whole-circuit benches simulate all four drawn blocks from their capacitance extraction.
+
+### Clock generator
+
+The clock generator first took the leaf style of the core (devices with the kit's guard rings in one row, every net on a channel track above them, ports at the right end). It passed DRC, LVS and its gap row, but extraction doubled its supply current (21.96 against 10.10 uA at tt, `signoff sim signoff/clkgen.toml clockgen --corner tt --samples 0`) and its CLK-to-P1 delay (10.75 against 5.63 ns). It carried 1.3 pF of wiring, half of it inside the leaves, and at 2.2 V and 6 MHz the extra 12 uA would have cost the efficiency row about 3 points.
+
+The block was redrawn in rows of its own. Each row has its NMOS along a VSS p-tap and its PMOS in one n-well along a VIN n-tap, and neighbouring rows share a rail. Series devices share one diffusion, a PMOS and an NMOS gate on one net form one poly column, and a net on several rows takes one metal3 vertical. The six loop delay cells are identical and stand side by side in one orientation, with a dummy cell at each end.
+
+| drawing | area | iclk_ua (tt / ss_cold / ff_hot) | delay_p1_ns (tt) | gap_switch_min_ns (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| schematic | | 10.10 / 10.19 / 10.29 | 5.63 | 3.861 / 4.512 / 3.338 |
+| first cut | 58,343 um2 | 21.96 / 21.98 / 22.40 | 10.75 | 6.507 / 7.443 / 5.715 |
+| rows | 3,043 um2 | 13.73 / 13.81 / 14.01 | 6.99 | 4.45 / 5.18 / 3.87 |
+
+- Extraction lengthens the gaps, since each delay chain starts at a driven phase and its own wiring delays the next phase's rise.
+- Of the 3.6 uA still above the schematic, about 1.1 uA comes from the drawn junctions and about 2.5 uA from wiring, including about 3.1 fF that the kit's MIM cell puts on each delay node.
+- Failures met: integer division in Tcl halved a 1 um gate length to 0, which put gate contacts off their poly (licon.8, li.3). Via stacks to the MIM bottom plates stood 0.1 um from the capacitors (capm.8, capm.11), so every bottom plate now joins one VSS metal3 sheet with the stacks on its tab. A 4.6 um metal4 top-plate strap needs 0.4 um from its neighbour (met4.5b), so the delay cells stand at a 6.9 um pitch. In the NOR3 gates with an input tied to VSS the tie drew poly on the NMOS side only, and LVS found two floating PMOS gates.
+
+### Pump guard
+
+The guard stands in two rows that share one channel. The upper row, inside a p+ ring to VSS, holds the dividers, both comparators and the bias. The lower row holds the logic and the delays, with the clock receiver and timers at its far end. The three divider strings are interleaved with their centroids at the middle and a shorted dummy unit at each end. PBIAS tracks run between VDD and VSS tracks everywhere.
+
+- The comparator's input pair is drawn common-centroid (DANGER SAFE SAFE DANGER), each device in two equal halves, with dummies at both ends. Drawn as three against two units of 2 um, the lean became a true 1.5, because the kit's PMOS gives a 2 um device about 19% more current per um than a 6 um one, so the schematic's 4 and 6 um pair leans by about 1.43. That moved the VPOS trip up by about 90 mV, and at ff_hot the guard did not park at all below 4.7 V. The halves keep the trip within about 20 mV of the schematic.
+- In the first extraction the comparator parked and released again within 30 ns at ff_hot. PBIAS has about 100 kOhm of source impedance, and 1 fF of coupling from RUN or RELEASED moved it by 10 mV. With PBIAS shielded between the supply tracks the kick at the park fell from 26 to 1.5 mV.
+- Resistors painted into a leaf beside the kit's transistor cells made Magic's GDS output report parent and child disagreements on PSDM, NPC and POLYRES, so each resistor row is a cell of its own. The kit's procedure is `sky130_fd_pr__res_high_po_0p35_draw`, and Magic extracts its devices as res_high_po_0p35.
+- LVS merges series resistors and ignores their lengths, so a misplaced divider tap would pass it. The extracted tap positions were read from the netlist: VPOS to SPOS to NPEN 7 to 1 units, VIN to SVIN to NVEN 3 to 1, VNEG to SNEG to NNEN 4 to 4.
+- Other DRC failures met: the MIM top-plate landing pad 0.5 um from the bottom plate (capm.2b_a, capm.11), narrow metal2 on resistor terminals and missing metal2 under riser vias (m2.5, via2.4a, via2.5), and columns that ended flush with their tracks (m3.4).
+
+### LDO
+
+The LDO block holds ldo_core, ldo_divider, the EN receiver, the Miller capacitor with its nulling resistor, and C_LDO as an array of 222 MIM units of 30 by 30 um. The pass device and the Miller capacitor are drawn in the top cell `ldo`, as the core draws its switches, so the cell named ldo_core holds the rest of that subcircuit.
+
+- The input pair stands as M1 M2 M2 M1 M1 M2 M2 M1 in 10 um devices and the mirror as M3 M4 M4 M3 in 3 um devices, each row with a dummy at both ends. The 11 divider units interleave the string's two halves, with a dummy unit at each end. A p+ ring to the divider's own VSS track encloses the pair, the divider and the FB and VREF tracks.
+- The pass device carries via strips on every finger and metal2 to metal4 straps with via arrays. Its drain strap sits on an 8 um metal4 VLDO bar along C_LDO's top edge. C_LDO's metal3 bottom plates form one sheet joined to a 20 um VSS bar.
+- The amplifier's VSS track, the divider's VSS track and C_LDO's bar meet only at the VSS port, and the amplifier's VDD meets the pass device's only at the VDD port. The divider senses VLDO on its own track. The bleed resistor stands next to the pair, so that its 170 uA does not pass the bias diode and the tail.
+- The resistance-and-capacitance extraction gives VLDO at 1 mA 2.8 mV lower than the capacitance-only one at tt and 3.2 mV at ff_hot (`make rc`, run by hand on the four LDO runs). Most of it is VSS wiring in the divider's return, which also passes the substrate resistors that Magic puts between tap rings. It was 3.6 and 4.1 mV before the divider got its own tracks and its string was turned round to end next to the ring's VSS riser.
+- Failures met: a single 46 by 46 um MIM has no plate stubs beyond its edges, so the Miller capacitor's feeds missed both plates and LVS found them open. The nulling resistor's exit drew two metal1 risers 0.12 um apart (m1.2). Narrow metal2 lines that ended on a via1 or via2 broke the enclosure rules (m2.5, via2.5 and Magic's via2.4a), so every via1 and via2 now gets a 0.45 or 0.5 um metal2 pad. The queued cuts of `lib.tcl` are painted into whichever cell is open at the next flush, and a via3 of the C_LDO bar landed inside the pass device's cell, so the script flushes before it draws that device.
 
 ## Model
 
