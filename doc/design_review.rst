@@ -3,7 +3,7 @@ Plan review
 
 The plan was read against the specification before any circuit was drawn, by reviewers who had no part in it. R1 to R5 and C1, C2 came from the first two readings of the plan, R6 to R14 from a later one, D1 to D6 from a reading of the first landed circuit, E1 to E6 from a reading of the drawn core, and F1 to F10 from a reading of the redrawn core and the VIN power-good. Each finding is carried below with its status (fixed, replaced by another fix, not needed, or open and listed in ``signoff/pending``) and the run that covers it.
 
-Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the fixed E2 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit a6ac1b9, extracted core, unless a row names another run. Those of E1, E3 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
+Corner figures of F2, F4, F7 and F9 come from the whole sign-off of commit 1d37a5d (``make signoff``), in which the LDO, the clock generator, the pump core and the pump guard are drawn and extracted for capacitance. Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the fixed E2 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit a6ac1b9, extracted core, unless a row names another run. Those of E1, E3 to E6 come from the whole sign-off run of ``.ci/run`` on a clean clone of commit 8bb61a9, the others from that of commit c63ab1c, whose circuit figures equal those of the earlier run of d21d2f3 (``signoff run signoff/agapump.toml``, figures in ``build/signoff/agapump/spec/values.csv``). In that run the pump core is the drawn layout, extracted for capacitance, and every other block is its schematic. Mismatch rows give the range over their samples. Crossing figures come from ``make crossings`` and are listed in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the
      - medium
      - fixed
      - The guard releases a start from ground at once, and RUN waits only for the junction sense, so the pump starts while VIN is still ramping.
-     - startup junction_forward (now at most 300 mV) 217 / 189 / 231 mV; restart case 0, row restart_junction_ground (at most 300 mV), 244 / 186 / 205 mV. The four crossings were not rerun.
+     - restart case 0, row restart_junction_ground (at most 300 mV), 211 / 191 / 237 mV, and startup junction_forward 205 / 186 / 243 mV, with every drawn block extracted (``make signoff`` on 1d37a5d). The drawn guard first woke too late at power-up and read 359 / 493 / 382 mV, until the supply check holds the LDO off while the guard cannot decide (design notes, Safe starts). At the six crossings (restart bench rerun on 1d37a5d) case 0 reads 199.8 to 224.8 mV.
    * - F3
      - The power-good followed VREF and released with the plates exposed when the outputs were charged.
      - high
@@ -205,8 +205,8 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the
      - The power-good did not hold the pump while its own supply was low.
      - high
      - fixed
-     - Each comparator reads unsafe without bias and while EN is low; the taps sit near 0.5 V, so the comparators keep deciding in a VDD dip down to about 2 V, and the pump parks before VIN has fallen far.
-     - restart case 8 (VDD to 1.2 V for 10 us, unloaded): 144 / 255 / 161 mV.
+     - Each comparator reads unsafe without bias and while EN is low; the taps sit near 0.5 V, and divider units of 0.49 MOhm follow VIN as it falls in a dip. A supply check counts VDD below about two PMOS thresholds (about 2.3 V at tt) as EN low, so the LDO starts only once the comparators can decide.
+     - restart case 8 (VDD to 1.2 V for 10 us, unloaded): 176 / 131 / 163 mV (``make signoff`` on 1d37a5d). At the ff_cold_3v6_high_rc crossing the former 0.97 MOhm units read 463 mV; after the change, with every block drawn, 158.1 mV (restart bench rerun at the crossings on 1d37a5d).
    * - F5
      - The pump bench would lose its VIN meter once the top is extracted.
      - medium
@@ -222,9 +222,9 @@ Corner figures are given as tt / ss_cold / ff_hot. Those of F1 to F10 and of the
    * - F7
      - The narrower switches lost the 100 uA stretch row at ff_hot.
      - low
-     - open (stretch row)
-     - A higher clock does not regain it (3.884 V at 7 MHz, 3.895 V at 8 MHz, ff_hot), so it needs wider switches in the drawn core. Not done.
-     - pump bench at 100 uA, stretch row vpos_100ua, printed unmet at ff_hot.
+     - open (stretch row), listed in ``signoff/pending``
+     - Three attempts, recorded in the design notes: 7, 8 and 10 MHz on the drawn core (3.884, 3.895 and 3.899 V at ff_hot), and switches 1.33 times as wide on the schematic core (61 mV more for 0.76 points of efficiency, below the 60% aim once extracted). Wider switches would need a redrawn core and were not drawn.
+     - pump bench at 100 uA, stretch row vpos_100ua: 3.893 / 3.927 / 3.850 V (``make signoff`` on 1d37a5d), printed unmet at tt and ff_hot.
    * - F8
      - With EN low and loaded outputs, B floated on Cf's residual charge below the drained VNEG.
      - high

@@ -28,7 +28,7 @@ agapump contains no synthesised logic. The clock generator, its toggle and the l
          +-------------------+      CLK 6 MHz
 ```
 
-The pump core is drawn in Magic and checked by DRC and LVS. The LDO, the clock generator and the three output capacitors (C_LDO, Cpos and Cneg) are SPICE upper levels over xschem leaf cells and are not drawn yet.
+The LDO with C_LDO, the clock generator, the pump core and the pump guard (not shown, in the VDD domain) are drawn in Magic, checked by DRC and LVS, and simulated from their capacitance extraction in every whole-circuit bench. Cpos, Cneg and the top-level assembly are not drawn yet, so the whole IP has no layout and no top-level extraction.
 
 ## Ports
 
@@ -59,43 +59,46 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and c
 
 ## Electrical characteristics
 
-Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml` (core_vneg in `signoff/pump_core.toml`), and each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples, and the restart rows the range over their nine cases. In the extracted view the pump core is the drawn layout extracted for capacitance and the rest (LDO, pump guard, clock generator, output capacitors) is schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted core. The run ".ci/run, a6ac1b9" is `.ci/run` on a clean clone of that commit with an empty HOME, which ended with SIGNOFF PASS for both configurations.
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml`, and the last four as in the block configurations (`pump_core`, `ldo`, `clkgen`, `guard`). Each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples, and the restart rows the range over their nine cases. In the extracted view the LDO, the clock generator, the pump core and the pump guard are their layouts extracted for capacitance, and the output capacitors and the plate keeper are schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted blocks. The run "make signoff, 1d37a5d" is the whole sign-off of that commit (`make signoff`), which ended with SIGNOFF PASS for all five configurations.
 
 | row | condition | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.133 V | 4.153 V | 4.108 V | extracted | .ci/run, a6ac1b9 |
-| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.956 V | -1.978 V | -1.928 V | extracted | .ci/run, a6ac1b9 |
-| efficiency | from the 2.2 V rail to both outputs, clkgen, shifters and the guard's dividers counted | at least 55% | 61.6 % | 62.3 % | 60.6 % | extracted | .ci/run, a6ac1b9 |
-| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 67.5 mV | 60.3 mV | 76.5 mV | extracted | .ci/run, a6ac1b9 |
-| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 29.4 dB | 27.7 dB | 30.6 dB | extracted | .ci/run, a6ac1b9 |
-| vpos_100ua | 100 uA on each rail (stretch) | at least 3.9 V | 3.905 V | 3.939 V | 3.863 V | extracted | .ci/run, a6ac1b9 |
-| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 156 mV |  |  | extracted | .ci/run, a6ac1b9 |
-| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 156 mV | 178 mV | 128 mV | extracted | .ci/run, a6ac1b9 |
-| function_en_1v62 | as function, 1.62 V logic | at least 0 mV |  |  | 128 mV | extracted | .ci/run, a6ac1b9 |
-| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV |  | 180 mV |  | extracted | .ci/run, a6ac1b9 |
-| startup_time | both rails within 90% after EN rises (stretch) | at most 30 us | 4.60 us | 5.60 us | 4.10 us | extracted | .ci/run, a6ac1b9 |
-| junction_forward | largest well or substrate junction forward bias in start-up | at most 300 mV | 217 mV | 189 mV | 231 mV | extracted | .ci/run, a6ac1b9 |
-| restart | margin at the end of each of the nine restart cases | at least 0 mV | 149 to 344 mV | 156 to 349 mV | 125 to 338 mV | extracted | .ci/run, a6ac1b9 |
-| restart_junction | largest junction forward bias in each restart case | at most 400 mV | 124 to 246 mV | 146 to 357 mV | 128 to 281 mV | extracted | .ci/run, a6ac1b9 |
-| restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 244 mV | 186 mV | 205 mV | extracted | .ci/run, a6ac1b9 |
-| restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | .ci/run, a6ac1b9 |
-| idle_current | VDD current, outputs unloaded | at most 400 uA | 297 uA |  |  | extracted | .ci/run, a6ac1b9 |
-| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | .ci/run, a6ac1b9 |
-| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | .ci/run, a6ac1b9 |
-| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.195 to 2.209 V | 2.194 to 2.209 V | 2.196 to 2.210 V | schematic | .ci/run, a6ac1b9 |
-| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.23 to 4.36 ns | 4.89 to 5.04 ns | 3.70 to 3.80 ns | extracted | .ci/run, a6ac1b9 |
-| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 3.56 to 3.67 ns | 4.16 to 4.31 ns | 3.08 to 3.17 ns | extracted | .ci/run, a6ac1b9 |
-| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 3.59 ns | 4.22 ns | 3.10 ns | extracted | .ci/run, a6ac1b9 |
-| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | extracted | .ci/run, a6ac1b9 |
-| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.06 % | 0.06 % | 0.07 % | model | .ci/run, a6ac1b9 |
-| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.132 V | 4.153 V | 4.108 V | model | .ci/run, a6ac1b9 |
-| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.965 V | -1.986 V | -1.938 V | model | .ci/run, a6ac1b9 |
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.125 V | 4.146 V | 4.100 V | extracted | make signoff, 1d37a5d |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.951 V | -1.974 V | -1.922 V | extracted | make signoff, 1d37a5d |
+| efficiency | from the 2.2 V rail to both outputs, clkgen, shifters and the guard's dividers counted | at least 55% | 60.1 % | 60.9 % | 59.0 % | extracted | make signoff, 1d37a5d |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 68.4 mV | 61.1 mV | 77.5 mV | extracted | make signoff, 1d37a5d |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 28.8 dB | 27.2 dB | 29.7 dB | extracted | make signoff, 1d37a5d |
+| vpos_100ua | 100 uA on each rail (stretch) | at least 3.9 V | 3.893 V | 3.927 V | 3.850 V | extracted | make signoff, 1d37a5d |
+| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV |  |  | extracted | make signoff, 1d37a5d |
+| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV | 174 mV | 123 mV | extracted | make signoff, 1d37a5d |
+| function_en_1v62 | as function, 1.62 V logic | at least 0 mV |  |  | 123 mV | extracted | make signoff, 1d37a5d |
+| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV |  | 174 mV |  | extracted | make signoff, 1d37a5d |
+| startup_time | both rails within 90% after EN rises (stretch) | at most 30 us | 5.43 us | 6.77 us | 4.76 us | extracted | make signoff, 1d37a5d |
+| junction_forward | largest well or substrate junction forward bias in start-up | at most 300 mV | 205 mV | 186 mV | 243 mV | extracted | make signoff, 1d37a5d |
+| restart | margin at the end of each of the nine restart cases | at least 0 mV | 133 to 342 mV | 85 to 347 mV | 117 to 335 mV | extracted | make signoff, 1d37a5d |
+| restart_junction | largest junction forward bias in each restart case | at most 400 mV | 126 to 338 mV | 128 to 303 mV | 126 to 294 mV | extracted | make signoff, 1d37a5d |
+| restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 211 mV | 191 mV | 237 mV | extracted | make signoff, 1d37a5d |
+| restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | make signoff, 1d37a5d |
+| idle_current | VDD current, outputs unloaded | at most 400 uA | 327 uA |  |  | extracted | make signoff, 1d37a5d |
+| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | make signoff, 1d37a5d |
+| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | make signoff, 1d37a5d |
+| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | schematic | make signoff, 1d37a5d |
+| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | extracted | make signoff, 1d37a5d |
+| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 4.33 to 4.48 ns | 5.01 to 5.23 ns | 3.79 to 3.91 ns | extracted | make signoff, 1d37a5d |
+| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 4.37 ns | 4.98 ns | 3.84 ns | extracted | make signoff, 1d37a5d |
+| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | extracted | make signoff, 1d37a5d |
+| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.10 % | 0.08 % | 0.11 % | model | make signoff, 1d37a5d |
+| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.126 V | 4.147 V | 4.101 V | model | make signoff, 1d37a5d |
+| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.960 V | -1.981 V | -1.933 V | model | make signoff, 1d37a5d |
+| ldo_vout_1ma | LDO block alone, 1 mA | 2.156 to 2.244 V | 2.201 V | 2.201 V | 2.202 V | extracted | make signoff, 1d37a5d |
+| clkgen_gap_switch | clock generator block driving the core, VNEG final | at least 2 ns | 4.45 ns | 5.18 ns | 3.87 ns | extracted | make signoff, 1d37a5d |
+| guard_trip_pos | guard block alone, VPOS - 2 VIN at the park | at most 300 mV | 176 mV | 137 mV | 221 mV | extracted | make signoff, 1d37a5d |
 
-The efficiency row keeps 5.6 points at ff_hot. It reads 1.1 to 1.2 points below the CI run of 8bb61a9 at every corner, and the guard's sense dividers, about 0.56 uA on each of VPOS, VIN and the VIN to VNEG string, account for about 0.8 points of that by hand estimate. The 100 uA stretch row misses at ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, schematic LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement.
+The efficiency row keeps 4.0 points at ff_hot. Against the run of a6ac1b9, where only the core was drawn, it is 1.5 to 1.6 points lower, because the drawn clock generator draws 13.7 against 10.1 uA and the guard's divider strings, shortened so that they follow a supply dip, draw twice the current. The 100 uA stretch row misses at tt and ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement.
 
 ## Start-up and restart
 
-The pump guard, in the VDD domain, parks the pump whenever it must not switch: while EN is low, when CLK has stayed low or high for about 0.7 us, and when a boost would forward-bias a plate junction. Parked, S3 and S4 hold both plates of Cf at VSS, so Cf is empty. The guard releases the pump once VPOS is below 2 VIN and abs(VNEG) below VIN, each with a small lean towards safe (static trip points 0.16 to 0.25 V and 0.04 to 0.07 V over the corners, guard alone). Cf then refills from VIN, and the pump runs once the junction sense reads safe again. A start from ground is therefore released at once and starts soft with VIN. Without bias, and while EN is low, the guard reads unsafe, so it holds the pump whenever it cannot decide. After EN falls, the LDO stays on for about 1.3 us, until Cf is empty, and a keeper then holds T at VSS for the rest of the standby.
+The pump guard, in the VDD domain, parks the pump whenever it must not switch: while EN is low, while VDD is too low for its own comparators to decide (below about two PMOS thresholds, 2.26 V at tt and 2.45 V at ss_cold in a 10 us ramp), when CLK has stayed low or high for about 0.7 us, and when a boost would forward-bias a plate junction. A supply that low counts as EN low, so the LDO also waits for it, and a power-up with EN already high starts from VIN at ground like an EN rise. Parked, S3 and S4 hold both plates of Cf at VSS, so Cf is empty. The guard releases the pump once VPOS is below 2 VIN and abs(VNEG) below VIN, each with a small lean towards safe (static VPOS trip 137 to 221 mV over the corners, guard_trip_pos on the drawn guard alone). Cf then refills from VIN, and the pump runs once the junction sense reads safe again. A start from ground is therefore released at once and starts soft with VIN. Without bias, and while EN is low, the guard reads unsafe, so it holds the pump whenever it cannot decide. After EN falls, the LDO stays on for about 1.3 us, until Cf is empty, and a keeper then holds T at VSS for the rest of the standby.
 
 With EN low the LDO is off and VIN sits at ground, and VPOS and VNEG keep their charge apart from their loads. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost.
 
@@ -125,23 +128,35 @@ CLK sets the phases directly: P1 (charge) while CLK is high, then boost or inver
 
 ![Start-up from ground](startup.png)
 
-Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of .ci/run, c63ab1c, extracted core, tt (ss_cold and ff_hot thin).
+Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of make signoff, 1d37a5d, drawn blocks extracted, tt (ss_cold and ff_hot thin).
 
 ![LDO loop gain and phase](ldo_loop.png)
 
-LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, ldo_loop bench of .ci/run, c63ab1c, schematic, tt (`make curves`).
+LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, ldo_loop bench of make signoff, 1d37a5d, schematic, tt (`make curves`).
 
 ![Efficiency sweep of the model](model_sweeps.png)
 
-Efficiency over clock frequency and switch width at 50 uA (left: tt over f and W, with complete charging, the ripple bound, the sizing script's W_opt, the optimum and the drawn point; right: f at the drawn width, tt and ff_hot), real-number model with the parameters of the model bench at tt and ff_hot, the three steps of `make sweeps` run one by one on the files of commit 3c76e05. The drawn point sits near complete charging at about twice the loss-optimal width, with the reasons in the design notes.
+Efficiency over clock frequency and switch width at 50 uA (left: tt over f and W, with complete charging, the ripple bound, the sizing script's W_opt, the optimum and the drawn point; right: f at the drawn width, tt and ff_hot), real-number model with the parameters of the model bench at tt and ff_hot, the three steps of `make sweeps` run one by one on commit 1d37a5d. The drawn point sits above complete charging (about 4 MHz at the drawn widths) at 1.27 times the sizing script's loss-optimal width, with the reasons in the design notes.
 
 ![VPOS and VNEG against load, model](model_load.png)
 
-VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-number model, the same sweep run, tt and ff_hot. Both rails hold their limits up to 100 uA at tt and 90 uA at ff_hot, with VNEG setting the limit.
+VPOS and VNEG against the load on each rail at 6 MHz and the drawn widths, real-number model, the same sweep run, tt and ff_hot. Both rails hold their limits up to 90 uA at tt and 80 uA at ff_hot, with VNEG setting the limit.
 
 ![Drawn pump core](pump_core_layout.png)
 
 The drawn pump core, `build/layout/pump_core.gds` from `make layout`, rendered by `layout/render.py`.
+
+![Drawn LDO](ldo_layout.png)
+
+The drawn LDO: the amplifier, divider, EN receiver and pass device along the top, and C_LDO below (`build/layout/ldo.gds`).
+
+![Drawn clock generator](clkgen_layout.png)
+
+The drawn clock generator, rows of NMOS and PMOS on shared rails, with the matched delay cells and their MIM capacitors along the top (`build/layout/clkgen.gds`).
+
+![Drawn pump guard](pump_guard_layout.png)
+
+The drawn pump guard: the dividers, comparators and bias inside their p+ ring, the EN receiver, supply check and LDO hold-on beside them, and the release logic, delays and clock watch in the lower row (`build/layout/pump_guard.gds`).
 
 ## Wiring resistance
 
@@ -154,24 +169,36 @@ CI simulates the core extracted for capacitance only. `make rc` runs the core be
 | ff_hot | extracted capacitance | 4.110 V | -1.930 V | 64.58% |
 | ff_hot | extracted resistance and capacitance | 4.096 V | -1.918 V | 64.58% |
 
+The same target runs the LDO's own bench (`benches/ldo_block.sp`, 1 mA load) on both extractions of the drawn LDO. The wiring's resistance lowers VLDO by 2.8 mV at tt (2.2012 against 2.1984 V) and by 3.2 mV at ff_hot (2.2020 against 2.1989 V), mostly in the divider's VSS return. These four runs were made one by one with the commands of the target, on the drawing of e494b4d, whose LDO is that of the final commit.
+
 ## Area
 
-The drawn pump core takes 200,530 um2 (pump_core.area_um2 of `signoff run signoff/pump_core.toml` in the CI run of a6ac1b9). The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units. The arrays outside the core are schematic only, so the area of the whole IP is not known yet and will exceed the core plus their 397,800 um2 of plates.
+Each drawn block's area is the bounding box that signoff reports (CELL.area_um2 of the block's own configuration) in AREA_RUN. Cpos and Cneg are not drawn yet, so the area of the whole IP is not known; it will exceed the sum of the blocks plus the 198,000 um2 of the two output capacitors' plates.
+
+| block | area | contents |
+|---|---|---|
+| ldo | 331,739 um2 | error amplifier, pass device, divider, EN receiver, Miller capacitor, C_LDO |
+| pump_core | 200,530 um2 | switches, level shifters, well selector, Cf, Cvhi |
+| pump_guard | 168,580 um2 | junction sense, supply check, clock watch, release logic, delays |
+| clkgen | 3,043 um2 | receivers, NOR loop, delay cells, toggle, buffers, T-plate gates |
+| sum | 703,892 um2 | |
+
+The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units.
 
 | capacitor | value | units | unit size | plate area | where |
 |---|---|---|---|---|---|
-| Cf | 120 pF | 79 | 30 x 25 um | 59,250 um2 | drawn core |
-| Cvhi | 50 pF | 50 | 24.85 x 19.85 um | 24,664 um2 | drawn core |
+| Cf | 120 pF | 79 | 30 x 25 um | 59,250 um2 | pump_core |
+| Cvhi | 50 pF | 50 | 24.85 x 19.85 um | 24,664 um2 | pump_core |
+| C_LDO | 400 pF | 222 | 30 x 30 um | 199,800 um2 | ldo |
 | Cpos | 200 pF | 110 | 30 x 30 um | 99,000 um2 | pump, schematic only |
 | Cneg | 200 pF | 110 | 30 x 30 um | 99,000 um2 | pump, schematic only |
-| C_LDO | 400 pF | 222 | 30 x 30 um | 199,800 um2 | ldo, schematic only |
 | total | | 571 | | 481,714 um2 | |
 
 ## Not signed off
 
-- The LDO, the clock generator and the output capacitors (Cpos, Cneg and C_LDO) are schematic only. They are not drawn, so they have no DRC, LVS or extracted wiring, and their area is not known.
+- Cpos, Cneg and the top-level assembly are schematic only, so the IP has no top-level layout, abstract or extraction. Findings F1 and F5 of the plan review wait for that drawing.
+- The plate keeper (one 1 um NMOS on T) is still a schematic in the pump's upper level.
 - The crossings of the supply, temperature and passive ranges outside the locked corners, and the long sweeps, run outside CI. Their results, misses included, are in `doc/crossings.md`. Each crossing ran once, without mismatch.
-- The pump guard is schematic only, like the LDO and the clock generator. Its trip points come from its design deck (`benches/guard_design.sp`, run outside CI), not from a CI row.
-- VPOS at 100 uA, a stretch row, misses at ff_hot. A higher clock does not regain it (3.884 V at 7 MHz and 3.895 V at 8 MHz, design notes).
+- VPOS at 100 uA, a stretch row, misses at ff_hot. Three attempts to regain it are recorded in the design notes, and the row is listed in `signoff/pending` with its best figure.
 - The model's efficiency sweeps and load curve run outside CI (`make sweeps`). Only its VPOS at 50 uA is compared with the transistors, at the three corners.
 - The noise of the clocked circuit is not simulated, and no estimate from .noise has been made either.

@@ -69,6 +69,7 @@ Each failure met while designing agapump, with its cause and fix. Figures come f
 
 The pump guard (`pump_guard`, VDD domain) decides when the pump may switch. It parks the pump (RUN low, PARK high) whenever EN is low, the clock has stopped for about 0.7 us in either level, or a boost would forward-bias a plate junction. Parked, S3 and S4 hold T and B at VSS, so Cf is empty and stays empty whatever VIN does. The LDO stays on about 1.3 us after EN falls, long enough for Cf to empty.
 
+- Supply check. The guard counts EN as low while VDD is below about two PMOS thresholds (about 2.3 V at tt), so the LDO starts and the pump is released only once its comparators have bias.
 - Release criterion. Two comparators read divider taps: VPOS/8 against VIN/4 and (VIN + VNEG)/2 against VSS. Boosting is released while VPOS is below 2 VIN and abs(VNEG) below VIN, each with the comparator's lean toward safe. A slow ramp of one rail at a time (`signoff sim benches/guard_design.toml guard --corner CORNER`, guard alone, schematic) parks at VPOS - 2 VIN = 0.157 / 0.196 / 0.245 V and at abs(VNEG) - VIN = 0.036 / 0.047 / 0.072 V (ss_cold / tt / ff_hot). Each comparator reads unsafe without bias and while EN is low, so the hold is the default whenever the guard cannot decide. The criterion does not follow VREF, and the VREF-based power-good (`vin_good`, `ldo_good`) was removed.
 - A release latches for 1 us after RUN rises, whatever the junction sense reads, because refilling an empty Cf from VIN dips VIN by about 0.5 V. RUN itself rises once the junction sense reads safe again at least 0.3 us after the release, and then holds until the next park. A start from ground therefore runs at once and keeps its soft start, and a restart with charged outputs waits for VIN to recover from the refill.
 - Parking uses the T-plate switches on phases of their own (P1T for S1, P3T for S3). While parked, S1 goes off first, and S3 follows two clock delay cells later, with S4 on as in P1. Leaving the park runs the other way round.
@@ -87,8 +88,9 @@ Failures met on the way, each from `signoff sim signoff/agapump.toml restart --c
 
 - At ff_hot in case 2 (EN low for 20 us, outputs loaded) B rose 403.9 mV above VIN near the end of the standby (`signoff sim signoff/agapump.toml restart --corner ff_hot --at case=2`). Once both outputs had drained and VIN was at 0 V, nothing drove S3 and S4, and T and B leaked up together towards VHI, which its reservoir holds about 0.67 V above the rails, until B rested on S5's drain junction in the VIN n-well. A 1 um NMOS (`plate_keeper`) now holds T at VSS from the guard's STANDBY, which rises once the LDO is off, and B follows T through the empty Cf. T is a port of the drawn core for this.
 
-- At the ff_hot_3v0 crossing, restart case 0 reads 300.4 mV, 0.4 mV over the power-up row's 300 mV (doc/crossings.md). It is listed in `signoff/pending`. The start-up bench reads at most 224.7 mV at the four crossings.
+- At the ff_hot_3v0 crossing, restart case 0 read 300.4 mV, 0.4 mV over the power-up row's 300 mV (`make crossings` on 5ebbc15). With the supply check and every block drawn it reads 224.8 mV there (restart bench at the crossings on 1d37a5d), and it has left `signoff/pending`.
 - At the ff_cold_3v6_high_rc crossing, case 8 (VDD dipping to 1.2 V with EN high) put B 463 mV above VIN (`python3 crossings/run.py`, extracted core, commit 5ebbc15). Once VDD falls under VIN, the LDO stops, and the running pump drains C_LDO at about 0.6 V/us. The divider strings, eight or four units of 0.97 MOhm with their body capacitance, lag that fall by about 0.3 us, so the VIN tap read 0.49 V with VIN at 1.75 V (0.44 V), and the guard parked only after VPOS had passed 2 VIN by more than 0.3 V. A comparator with five times its tail and second-stage current read 465 mV, so the comparator was not the cause. Units of 0.24 MOhm read 158 mV and units of 0.49 MOhm 190 mV (`signoff sim` of restart case 8 at the crossing, schematic guard). The 0.49 MOhm units were kept, because the shorter ones cost about 2.4 points of efficiency in divider current against about 1 point. The same change moved case 0 at ff_hot_3v0 from 300.4 to 307.4 mV with the 0.24 MOhm units.
+- With the guard drawn and extracted, restart case 0 (VDD ramping from 0 in 10 us with EN high) read 359, 493 and 382 mV at tt, ss_cold and ff_hot (whole sign-off run of e494b4d), against 196 mV at tt with the same guard as a schematic. The extracted comparators wake only once VDD reaches about 1.45 V, against 1.30 V for the schematic, and by then VIN had followed the ramping VDD through the LDO to about 1.1 V, so the pump started hard from that VIN. Comparators with five times the tail and second-stage current woke at about 1.39 V and read 309, 390 and 293 mV. The fix is a supply check (`guard_supply`): a copy of the bias current into a string equal to the bias string gives VDD less one PMOS Vsg, and an inverter at VDD/2 reads it, so the guard treats a supply below about two Vsg (2.26 V at tt and 2.45 V at ss_cold in case 0) as EN low. The LDO then starts only once the junction sense can decide, the pump is released with VIN still at ground, and case 0 reads 211, 191 and 237 mV (`signoff sim signoff/agapump.toml restart --corner CORNER --at case=0`, every block extracted). The bias itself stays on EN alone, since the check runs on its current.
 
 Run time. The guard adds about 150 devices, and a 10 us pump run at tt took 257 s with it against 161 s without (the same number of time points, 49630 against 48008). The pump bench therefore drives RUN from EN and grounds PARK, as a released guard does, and loads the rails with the guard's divider cell. The restart and startup benches run with reltol 1e-3 and the restart bench with its step capped at 5 ns. Against reltol 1e-4, case 1 at tt moved by at most 2.5 mV (junction 141.5 against 143.9 mV) and ran 2.6 times as fast, and case 0 moved by 3.1 mV. The pump bench also runs at 1e-3: at tt VPOS and VNEG moved by 0.2 mV, efficiency by 0.09 points (61.70 against 61.62%) and rejection by 0.11 dB, and it ran 1.7 times as fast.
 
@@ -171,12 +173,13 @@ The block was redrawn in rows of its own. Each row has its NMOS along a VSS p-ta
 
 ### Pump guard
 
-The guard stands in two rows that share one channel. The upper row, inside a p+ ring to VSS, holds the dividers, both comparators and the bias. The lower row holds the logic and the delays, with the clock receiver and timers at its far end. The three divider strings are interleaved with their centroids at the middle and a shorted dummy unit at each end. PBIAS tracks run between VDD and VSS tracks everywhere.
+The guard stands in two rows that share one channel. The upper row, inside a p+ ring to VSS, holds the dividers, both comparators and the bias, and outside the ring the EN receiver, the supply check and the LDO hold-on. The lower row holds the logic and the delays, with the clock receiver and timers at its far end. The three divider strings are interleaved with their centroids at the middle and a shorted dummy unit at each end. PBIAS tracks run between VDD and VSS tracks everywhere.
 
 - The comparator's input pair is drawn common-centroid (DANGER SAFE SAFE DANGER), each device in two equal halves, with dummies at both ends. Drawn as three against two units of 2 um, the lean became a true 1.5, because the kit's PMOS gives a 2 um device about 19% more current per um than a 6 um one, so the schematic's 4 and 6 um pair leans by about 1.43. That moved the VPOS trip up by about 90 mV, and at ff_hot the guard did not park at all below 4.7 V. The halves keep the trip within about 20 mV of the schematic.
 - In the first extraction the comparator parked and released again within 30 ns at ff_hot. PBIAS has about 100 kOhm of source impedance, and 1 fF of coupling from RUN or RELEASED moved it by 10 mV. With PBIAS shielded between the supply tracks the kick at the park fell from 26 to 1.5 mV.
 - Resistors painted into a leaf beside the kit's transistor cells made Magic's GDS output report parent and child disagreements on PSDM, NPC and POLYRES, so each resistor row is a cell of its own. The kit's procedure is `sky130_fd_pr__res_high_po_0p35_draw`, and Magic extracts its devices as res_high_po_0p35.
 - LVS merges series resistors and ignores their lengths, so a misplaced divider tap would pass it. The extracted tap positions were read from the netlist: VPOS to SPOS to NPEN 7 to 1 units, VIN to SVIN to NVEN 3 to 1, VNEG to SNEG to NNEN 4 to 4.
+- With the guard extracted, the idle bench stopped with an `.ic` syntax error. signoff maps a schematic net name such as `xguard.xlow.ramp` to the extraction's flat `xguard.xlow_ramp` at the top level of a deck, which the restart bench uses, but not below an instance of the deck's own (`xdut.xguard...` in the idle bench). The idle deck now names those nets as the extraction does.
 - Other DRC failures met: the MIM top-plate landing pad 0.5 um from the bottom plate (capm.2b_a, capm.11), narrow metal2 on resistor terminals and missing metal2 under riser vias (m2.5, via2.4a, via2.5), and columns that ended flush with their tracks (m3.4).
 
 ### LDO
@@ -200,18 +203,18 @@ The LDO block holds ldo_core, ldo_divider, the EN receiver, the Miller capacitor
 
 ### Sweeps
 
-`make sweeps` runs the model bench at tt and ff_hot and then the model over 2 to 12 MHz, 0.25 to 4 times the drawn widths and 0 to 150 uA (`python3 -m model.sweeps`, 357 points a corner, 1.5 min on 4 workers). Its figures, model, from the bench's parameters at each corner:
+`make sweeps` runs the model bench at tt and ff_hot and then the model over 2 to 12 MHz, 0.25 to 4 times the drawn widths and 0 to 150 uA (`python3 -m model.sweeps`, 357 points a corner). Its figures below are from the model with the parameters of the model bench at each corner, on commit 1d37a5d with the LDO, the clock generator and the core drawn and extracted. The three steps of the target were run by hand with two sweep workers, because the crossings were running from the same build at the time.
 
 | corner | best point that meets every row | drawn point, 6 MHz, width 1 | complete charging at width 1 | ripple bound |
 |---|---|---|---|---|
-| tt | 4 MHz, width 0.30: 73.2%, VPOS 3.994 V, VNEG -1.854 V, ripple 97.8 mV | 56.1%, 4.160 V, -1.975 V, 84.3 mV | 6.60 MHz | 3.60 MHz |
-| ff_hot | 4.5 MHz, width 0.30: 70.6%, VPOS 3.969 V, VNEG -1.828 V, ripple 98.9 mV | 54.7%, 4.133 V, -1.947 V, 96.1 mV | 6.75 MHz | 4.05 MHz |
+| tt | 4 MHz, width 0.42: 71.9%, VPOS 3.942 V, VNEG -1.819 V, ripple 97.6 mV | 61.1%, 4.126 V, -1.960 V, 76.6 mV | 3.97 MHz | 3.61 MHz |
+| ff_hot | 5 MHz, width 0.50: 67.9%, VPOS 3.971 V, VNEG -1.835 V, ripple 91.1 mV | 60.1%, 4.101 V, -1.933 V, 86.7 mV | 4.06 MHz | 4.05 MHz |
 
-The sizing script's W_opt at tt is 26.8 um of S4, 0.48 of the drawn widths.
+The sizing script's W_opt at tt is 26.8 um of S4, 0.79 of the drawn widths.
 
-- The drawn core sits near complete charging (6 MHz against 6.6 MHz) at about twice the loss-optimal width. Its gate and shifter charge is about a third of the 248 uA that it draws from VIN at tt. Halving every switch at 6 MHz would raise the model's efficiency from 56.1 to 64.8% at tt for 46 mV of VPOS.
-- We keep the drawn point. The model's optimum spends nearly all of the margin (28 mV on VNEG and 1 mV of ripple at ff_hot), so it would not hold at the slow, low-capacitor, 85 C crossing, at 100 uA or with mismatch. The model also scales the shifters' charge with the switch width, which flatters narrow switches, and it counts the VPOS gate charge as a steady load where the VHI reservoir carries the edges, so its ripple at wide switches is pessimistic.
-- Both rails hold their limits up to 100 uA at tt and 90 uA at ff_hot in the model, with VNEG setting the limit (VPOS 3.987 and 3.942 V at 100 uA).
+- The drawn core runs at 6 MHz with the switches narrowed to 0.6 of their first widths, so complete charging now falls near 4 MHz and the clock sits above it, where a faster clock buys little (the 100 uA attempts in Sizing agree).
+- We keep the drawn point. The model's optimum spends nearly all of the margin (19 mV of VNEG and 2.4 mV of ripple at tt), so it would not hold at the slow, low-capacitor, 85 C crossing, at 100 uA or with mismatch.
+- Both rails hold their limits up to 90 uA at tt and 80 uA at ff_hot in the model, with VNEG setting the limit. The transistors give 3.893 and 3.850 V for VPOS at 100 uA.
 
 ## CI time
 
