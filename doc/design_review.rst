@@ -234,9 +234,9 @@ Corner figures of F2, F4, F7 and F9 come from the whole sign-off of commit 1d37a
    * - F9
      - CI would not finish on a 2-core machine.
      - high
-     - fixed
+     - fixed for the circuit of a6ac1b9; open again with the drawn blocks, listed in ``signoff/pending``
      - Restart, startup, idle, pump and clockgen benches at reltol 1e-3 (figures move by at most 3 mV, 0.09 points, 0.11 dB and 47 ps towards the gap limit), restart step capped at 5 ns, startup ends at 20 us, clockgen step cap 0.5 ns, and the pump bench without the guard's logic (its dividers stay as load).
-     - ``.ci/run`` on a clean clone of a6ac1b9: 23.9 min on 8 cores, about 160 run-minutes with the nine restart cases (restart 51.6, pump 34.5, clockgen 23.9, startup 23.3, faults 8.5, model 6.7, pump_core 5.8, idle 4.7).
+     - ``.ci/run`` on a clean clone of a6ac1b9: 23.9 min on 8 cores, about 160 run-minutes. On a clean clone of 4844afd, with the LDO, the clock generator and the guard drawn and extracted: 43 min on 8 cores and about 313 run-minutes of run-folder spans with five configurations at once (restart 104.5, pump 64.1, startup 45.7, clockgen 44.4, guard_block 21.4), over the 180 that a 2-core machine needs.
    * - F10
      - A clock stopped with EN high held one phase, so VHI followed a draining VPOS and the restart forward-biased the wells.
      - high

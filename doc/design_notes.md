@@ -224,4 +224,5 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.79 of the drawn widths.
 - The whole `.ci/run` on a clean clone of 8bb61a9 with an empty HOME took 27.1 min on 8 cores and ended with SIGNOFF PASS for pump_core and SIGNOFF OPEN for agapump, whose one open row, restart_junction, is in `signoff/pending`. Run-minutes by bench, as the span of each run folder's file times: clockgen 35.6 (63 runs), restart 65.0 (12 runs, 9 before), pump 35.0, startup 27.3, model 7.4, idle 3.1, ldo_dc and ldo_loop under 1, and the two faults 2.6. The clockgen step cap paid for the three restart runs of the new case.
 - The whole `.ci/run` on a clean clone of 00092c2 with an empty HOME took 26.8 min on 8 cores and ended with SIGNOFF PASS for both configurations, at about 189 run-minutes (span of each run folder's file times): restart 50.3 (27 runs), clockgen 49.5, pump 36.6, startup 17.2, idle 8.7, model 7.1, the Cneg fault 6.6, pump_core 5.5. Its idle run lost the operating point (signoff's note), because the guard's state nodes were not held there.
 - The idle deck now holds them as the restart deck does (296.6 against 296.3 uA at tt), and the clockgen and idle benches run at reltol 1e-3. The whole `.ci/run` on a clean clone of a6ac1b9 with an empty HOME took 23.9 min on 8 cores, ended with SIGNOFF PASS for both configurations and an empty `signoff/pending`, and took about 160 run-minutes: restart 51.6 (27 runs), pump 34.5 (6), clockgen 23.9 (63), startup 23.3 (5), the faults 8.5 (Cneg 8.4), model 6.7 (3), pump_core 5.8 (3), idle 4.7, ldo_dc and ldo_loop under 1. This is under the 180 run-minutes that a 2-core machine can finish within CI's limit.
+- With the LDO, the clock generator and the pump guard drawn, the whole `.ci/run` on a clean clone of 4844afd with an empty HOME took 43 min on 8 cores and ended with SIGNOFF PASS for all five configurations, its 346 figures of `agapump` equal to those of `make signoff` on 1d37a5d. The spans of its run folders add up to about 313 run-minutes: restart 104.5 (27 runs), pump 64.1 (6), startup 45.7 (5), clockgen 40.7 (63) and 3.7 in the clock generator's own configuration, guard_block 21.4 (3), model 12.6 (3), idle 10.9, pump_core 8.1, ldo_dc, ldo_block and ldo_loop about 1. The five configurations run at once and keep more simulations going than the machine has cores, so each span is longer than the run alone would take, but the run is well over the 180 run-minutes that a 2-core machine needs. Every whole-circuit bench now simulates four extracted blocks, and the pump bench alone went from 34.5 to 64.1 run-minutes. No cut has been made for it yet, and the item is listed in `signoff/pending`.
 
