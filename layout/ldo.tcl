@@ -438,12 +438,7 @@ flush_vias
 # LABELS
 dict set label VLDO [list metal4 $mp_middle [expr {($t_bar + $t_top) / 2}]]
 set ports {VDD VSS VREF EN VLDO}
-foreach net $ports {
-    lassign [dict get $label $net] layer x y
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $net c $layer
-    port make [expr {[lsearch $ports $net] + 1}]
-}
+label_ports $ports $label
 
 select top cell
 gds write ldo

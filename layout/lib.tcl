@@ -259,6 +259,17 @@ proc power_mos {kind w l nf} {
     return $name
 }
 
+# PORTS
+# Each port is labelled at the place given for its net (layer, x, y) and numbered in the schematic's order.
+proc label_ports {ports places} {
+    foreach net $ports {
+        lassign [dict get $places $net] layer x y
+        box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+        label $net c $layer
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
 # MIM ARRAYS
 proc mim {name w l nx ny} {
     load $name -silent

@@ -457,12 +457,7 @@ flush_vias
 
 # LABELS
 set ports {VDD VSS EN CLK VIN VPOS VNEG LDOEN RUN PARK STANDBY}
-foreach net $ports {
-    lassign [dict get $label $net] layer x y
-    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $net c $layer
-    port make [expr {[lsearch $ports $net] + 1}]
-}
+label_ports $ports $label
 
 select top cell
 gds write pump_guard
