@@ -80,14 +80,22 @@ curves:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs at once, since the drawn core's own is short and the whole circuit's leaves cores idle
-# near its end; each log is printed once all have ended.
+# The whole circuit's configuration runs on most of the cores while the four block configurations run one after
+# another beside it on the rest, so that no more simulations run than the machine has cores (one on each of two).
+# Each log is printed once all have ended.
+CORES ?= $(shell nproc)
+BLOCK_CORES := $(shell c=$(CORES); echo $$(( c / 4 > 0 ? c / 4 : 1 )))
+MAIN_CORES := $(shell c=$(CORES); b=$(BLOCK_CORES); echo $$(( c - b > 0 ? c - b : 1 )))
+BLOCK_CONFIGS := $(filter-out signoff/agapump.toml,$(CONFIGS))
+
 signoff: netlists layout
-	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	@echo "signoff: agapump on $(MAIN_CORES) cores, the block configurations on $(BLOCK_CORES)"; \
+	status=0; \
+	signoff run -j $(MAIN_CORES) signoff/agapump.toml > build/agapump.signoff.log 2>&1 & main=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run -j $(BLOCK_CORES) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$main || status=1; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 

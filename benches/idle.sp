@@ -27,8 +27,10 @@ xdut vdd 0 vref en clk vpos vneg vldo agapump
 .ic v(vpos)=4.35 v(vneg)=-2.15 v(xdut.xguard.xlow_ramp)=0 v(xdut.xguard.xhigh_ramp)=0
 + v(xdut.xguard.xcharge_ramp)={vdd} v(xdut.xguard.xsettle_ramp)={vdd} v(xdut.xguard.xhold_ramp)={vdd}
 + v(xdut.xguard.releasedb)=0 v(xdut.xguard.runb)=0 v(xdut.xguard.xpos_unsafe)=0 v(xdut.xguard.xneg_unsafe)=0
+* The step is capped at 2 ns: against the 0.5 ns print step at tt the current moves by 0.03 uA, for 0.68 of the
+* CPU time.
 .options reltol=1e-3
-.tran 0.5n 20u
+.tran 0.5n 20u 0 2n
 .save i(vsup) v(vpos) v(vneg)
 .meas tran isup avg i(vsup) from=10u to=20u
 .meas tran idd_ua param='-isup * 1e6'

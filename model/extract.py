@@ -14,7 +14,7 @@ from measure.waveform import crossings
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 UPPER_LEVELS = [ROOT / "spice" / name for name in ("ldo.spice", "clkgen.spice", "pump.spice")]
-OPTIONS = "method=gear reltol=1e-4"
+OPTIONS = "method=gear reltol=1e-4 klu"  # KLU: same matrices as Sparse 1.3, faster
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 TIMEOUT = 1800  # s, a guard against a hung run only
 

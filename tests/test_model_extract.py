@@ -325,7 +325,7 @@ def test_deck_order():
     assert lines[1] == f".include {Path('header.spice').resolve()}"
     assert lines[2] == f".include {Path('cells.spice').resolve()}"
     assert not any("pump_core.spice" in line for line in lines)
-    options = lines.index(".options method=gear reltol=1e-4")
+    options = lines.index(".options method=gear reltol=1e-4 klu")
     assert lines.index(".param vin=2.2") < options < lines.index("xcore vin 0 vpos vneg p1 p2 p3 p1 p3 top pump_core")
     assert lines[-2:] == [".end", ""]
 
