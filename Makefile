@@ -80,20 +80,18 @@ curves:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The whole circuit's configuration runs on most of the cores while the four block configurations run one after
-# another beside it on the rest, so that no more simulations run than the machine has cores (one on each of two).
-# Each log is printed once all have ended.
+# The whole circuit's configuration runs on every core while the four block configurations run one after another
+# beside it on one core, so that the cores stay busy to the end on two cores as on eight and no long run is left
+# alone on one core at the end. Each log is printed once all have ended.
 CORES ?= $(shell nproc)
-BLOCK_CORES := $(shell c=$(CORES); echo $$(( c / 4 > 0 ? c / 4 : 1 )))
-MAIN_CORES := $(shell c=$(CORES); b=$(BLOCK_CORES); echo $$(( c - b > 0 ? c - b : 1 )))
 BLOCK_CONFIGS := $(filter-out signoff/agapump.toml,$(CONFIGS))
 
 signoff: netlists layout
-	@echo "signoff: agapump on $(MAIN_CORES) cores, the block configurations on $(BLOCK_CORES)"; \
+	@echo "signoff: agapump on $(CORES) cores, the block configurations on one, one after another"; \
 	status=0; \
-	signoff run -j $(MAIN_CORES) signoff/agapump.toml > build/agapump.signoff.log 2>&1 & main=$$!; \
+	signoff run -j $(CORES) signoff/agapump.toml > build/agapump.signoff.log 2>&1 & main=$$!; \
 	for config in $(BLOCK_CONFIGS); do \
-	  signoff run -j $(BLOCK_CORES) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	  signoff run -j 1 $$config > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
 	done; \
 	wait $$main || status=1; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

@@ -42,7 +42,8 @@ bpin pin 0 v = v(vin) * i(vmeter)
 bppos ppos 0 v = v(vpos) * i(vmpos)
 bpneg pneg 0 v = -v(vneg) * i(vmneg)
 
-.tran 0.5n 16u
+* The step is capped at 2 ns, as in the pump bench.
+.tran 0.5n 16u 0 2n
 .save v(vpos) v(vneg) v(pin) v(ppos) v(pneg)
 
 * MEANS OVER THE LAST 4 US

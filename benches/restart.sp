@@ -17,7 +17,11 @@ agapump power-up, restarts with charged outputs, a stopped clock and a supply di
 * case 7: CLK stopped high for 20 us with EN high, outputs charged and loaded
 * case 8: VDD dips to 1.2 V for 10 us with EN high, 2 us edges, outputs charged and unloaded
 .param case=1 iload=50u fclk=6meg
-.param ramp=10u start=1u settle=8u edge=2u dip=1.2
+.param ramp=10u start=1u edge=2u dip=1.2
+* Each case ends some time after its event. A start with outputs drained to ground (cases 0, 2, 6 and 7) takes
+* 8 us to reach its final rails. With the outputs charged through the event the rails are within 8 mV of their 8 us
+* level 6 us after it, and every junction peak and pump enable falls within 4 us of it (doc/design_notes.md, CI time).
+.param settle={case == 0 || case == 2 || case == 6 || case == 7 ? 8u : 6u}
 .param tlow={case == 2 || case == 3 || case == 6 || case == 7 ? 20u : case == 5 ? 5u : 1u}
 .param load={case == 3 || case == 4 || case == 5 || case == 8 ? 0 : iload}
 .param event_end={case == 0 ? ramp : case == 5 ? start + tlow + ramp : case == 8 ? start + 2*edge + 10u : start + tlow}
@@ -60,10 +64,9 @@ bload_neg 0 vneg i = {load} * tanh(max(-v(vneg), 0) / 0.1)
 
 * The guard's state nodes are held at the state that the presets imply, released with EN high and parked with EN
 * low, since its release latch otherwise stops the operating point and the presets are lost.
-.param released={case == 0 ? 0 : 1}
 .ic v(vpos)={vpos_start} v(vneg)={vneg_start} v(xguard.xlow.ramp)=0 v(xguard.xhigh.ramp)=0
-+ v(xguard.xcharge.ramp)={released*vdd} v(xguard.xsettle.ramp)={released*vdd} v(xguard.xhold.ramp)={released*vdd}
-+ v(xguard.releasedb)={(1-released)*vdd} v(xguard.runb)={(1-released)*vdd} v(xguard.xpos.unsafe)={(1-released)*vdd} v(xguard.xneg.unsafe)={(1-released)*vdd}
++ v(xguard.xcharge.ramp)={charged*vdd} v(xguard.xsettle.ramp)={charged*vdd} v(xguard.xhold.ramp)={charged*vdd}
++ v(xguard.releasedb)={(1-charged)*vdd} v(xguard.runb)={(1-charged)*vdd} v(xguard.xpos.unsafe)={(1-charged)*vdd} v(xguard.xneg.unsafe)={(1-charged)*vdd}
 * The step is capped at 5 ns, since a held pump has long quiet spans and the edges set their own steps. reltol is
 * 1e-3 here: against 1e-4 it moves no figure of case 1 at tt by more than 2.5 mV and runs 2.6 times as fast.
 .options reltol=1e-3

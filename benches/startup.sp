@@ -26,11 +26,12 @@ xdut vdd 0 vref en clk vpos vneg vldo agapump
 bload_pos vpos 0 i = {iload} * tanh(max(v(vpos), 0) / 0.1)
 bload_neg 0 vneg i = {iload} * tanh(max(-v(vneg), 0) / 0.1)
 
-* The run ends at 20 us: at tt the mean rails over its last 1 us equal those at 35 us within 0.01 mV. reltol is
+* The run ends at 14 us, 13 us after EN and about twice the slowest t90: the margins read within 0.5 mV of those at
+* 20 us and t90 and the junction figure equal theirs at every corner (doc/design_notes.md, CI time). reltol is
 * 1e-3, as in the restart bench. The step is capped at 2 ns: against the 0.5 ns print step at tt it moves no margin
 * by more than 0.12 mV and t90 by 0.4 ns, for 0.62 of the CPU time.
 .options reltol=1e-3
-.tran 0.5n 20u 0 2n uic
+.tran 0.5n 14u 0 2n uic
 .save v(en) v(vldo) v(vpos) v(vneg) v(xdut.xpump.t) v(xdut.xpump.xcore.vhi) v(xdut.xpump.xcore.b)
 
 .control

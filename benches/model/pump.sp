@@ -24,9 +24,9 @@ vmeter_neg neg_load vneg 0
 bload_neg 0 neg_load i = {iload} * tanh(max(-v(neg_load), 0) / 0.1)
 
 .ic v(vpos)=4.15 v(vneg)=-1.95
-* reltol is 1e-3, as in the pump bench.
+* reltol is 1e-3 and the step is capped at 2 ns, as in the pump bench.
 .options reltol=1e-3
-.tran 0.5n {tstop}
+.tran 0.5n {tstop} 0 2n
 .save v(vdd) v(vin) i(vmeter_in) v(vpos) i(vmeter_pos) v(vneg) i(vmeter_neg)
 
 .control
