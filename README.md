@@ -38,18 +38,18 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The LDO (with C_LDO), the clock generator, the pump core and the pump guard are drawn (`doc/*_layout.png`). Each has a configuration of kind analog in `signoff/` with DRC, LVS and one row on the block alone, and every whole-circuit bench of `signoff/agapump.toml` simulates the four blocks from their capacitance extraction. Cpos, Cneg, the plate keeper and the top level are still schematics. The figures below come from the whole sign-off run of `make signoff` on commit 1d37a5d, which ended with SIGNOFF PASS for all five configurations (figures in `build/signoff/NAME/spec/values.csv`), and `.ci/run` on a clean clone of 4844afd (the same circuit) with an empty HOME gave SIGNOFF PASS for all five and the same figures, in 43 min on 8 cores. That run is over the 180 run-minutes that a 2-core machine needs (design notes, CI time), which stays in `signoff/pending`. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries each drawn block extracted by Magic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
+The LDO (with C_LDO), the clock generator, the pump core and the pump guard are drawn (`doc/*_layout.png`). Each has a configuration of kind analog in `signoff/` with DRC, LVS and one row on the block alone, and every whole-circuit bench of `signoff/agapump.toml` simulates the four blocks from their capacitance extraction. Cpos, Cneg, the plate keeper and the top level are still schematics. The figures below come from the whole sign-off run of `make signoff` on commit ccf9d7f, which ended with SIGNOFF PASS for all five configurations (figures in `build/signoff/NAME/spec/values.csv`) and took 137 CPU-minutes, 19.2 min on 8 cores, under the 180 run-minutes that a 2-core machine can finish within CI's limit (design notes, CI time). signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries each drawn block extracted by Magic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
-| VPOS at 50 uA | at least 3.9 V | 4.125 V | 4.146 V | 4.100 V | pump | drawn blocks extracted |
-| VNEG at 50 uA | at most -1.8 V | -1.951 V | -1.974 V | -1.922 V | pump | drawn blocks extracted |
+| VPOS at 50 uA | at least 3.9 V | 4.125 V | 4.146 V | 4.101 V | pump | drawn blocks extracted |
+| VNEG at 50 uA | at most -1.8 V | -1.951 V | -1.974 V | -1.923 V | pump | drawn blocks extracted |
 | efficiency from VIN | at least 55% | 60.1 % | 60.9 % | 59.0 % | pump | drawn blocks extracted |
-| VPOS ripple | at most 100 mV | 68.4 mV | 61.1 mV | 77.5 mV | pump | drawn blocks extracted |
-| supply rejection at 50 kHz | at least 22 dB | 28.8 dB | 27.2 dB | 29.7 dB | pump | drawn blocks extracted |
+| VPOS ripple | at most 100 mV | 68.5 mV | 61.1 mV | 77.5 mV | pump | drawn blocks extracted |
+| supply rejection at 50 kHz | at least 22 dB | 28.7 dB | 27.4 dB | 29.9 dB | pump | drawn blocks extracted |
 | VPOS at 100 uA (stretch) | at least 3.9 V | 3.893 V, **missed** | 3.927 V | 3.850 V, **missed** | pump | drawn blocks extracted |
-| start-up margin from ground | at least 0 mV | 151 mV | 174 mV | 123 mV | startup | drawn blocks extracted |
-| start-up time to 90% (stretch) | at most 30 us | 5.43 us | 6.77 us | 4.76 us | startup | drawn blocks extracted |
+| start-up margin from ground | at least 0 mV | 151 mV | 173 mV | 123 mV | startup | drawn blocks extracted |
+| start-up time to 90% (stretch) | at most 30 us | 5.44 us | 6.77 us | 4.76 us | startup | drawn blocks extracted |
 | start-up junction forward bias | at most 300 mV | 205 mV | 186 mV | 243 mV | startup | drawn blocks extracted |
 | start-up with 1.62 V logic | at least 0 mV |  |  | 123 mV | startup | drawn blocks extracted |
 | start-up with 1.62 V logic at 3.6 V | at least 0 mV |  | 174 mV |  | startup | drawn blocks extracted |
@@ -62,15 +62,15 @@ The LDO (with C_LDO), the clock generator, the pump core and the pump guard are 
 | LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | ldo_dc | extracted LDO |
 | clock gap, 20 samples a corner | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | clockgen | extracted clock generator and core |
 | switch-gate gap, 20 samples a corner | at least 2 ns | 4.33 to 4.48 ns | 5.01 to 5.23 ns | 3.79 to 3.91 ns | clockgen | extracted clock generator and core |
-| switch-gate gap, VNEG from 0 V | at least 2 ns | 4.37 ns | 4.98 ns | 3.84 ns | clockgen | extracted clock generator and core |
+| switch-gate gap, VNEG from 0 V | at least 2 ns | 4.37 ns | 4.99 ns | 3.84 ns | clockgen | extracted clock generator and core |
 | supply current, outputs unloaded | at most 400 uA | 327 uA |  |  | idle | drawn blocks extracted |
 | model VPOS against the transistors | at most 3% | 0.10 % | 0.08 % | 0.11 % | model | model and drawn blocks extracted |
 | model VPOS at 50 uA | at least 3.9 V | 4.126 V | 4.147 V | 4.101 V | model | model |
 | model VNEG at 50 uA | at most -1.8 V | -1.960 V | -1.981 V | -1.933 V | model | model |
 | core VNEG, core bench (`pump_core`) | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | pump_core | extracted core |
 | LDO output at 1 mA (`ldo`) | 2.156 to 2.244 V | 2.201 V | 2.201 V | 2.202 V | ldo_block | extracted LDO |
-| switch-gate gap, clock generator block (`clkgen`) | at least 2 ns | 4.45 ns | 5.18 ns | 3.87 ns | clockgen | extracted clock generator and core |
-| guard VPOS trip above 2 VIN (`guard`) | at most 300 mV | 176 mV | 137 mV | 221 mV | guard_block | extracted guard |
+| switch-gate gap, clock generator block (`clkgen`) | at least 2 ns | 4.45 ns | 5.17 ns | 3.87 ns | clockgen | extracted clock generator and core |
+| guard VPOS trip above 2 VIN (`guard`) | at most 300 mV | 188 mV | 151 mV | 232 mV | guard_block | extracted guard |
 
 The restart bench runs nine sequences (power-up with EN high, EN low for 1 us and 20 us with the outputs loaded and unloaded, a standby with the reference off, CLK stopped low and high, and a VDD dip to 1.2 V), and in each the pump's enable rises exactly once and no plate or well junction forward-biases by more than 400 mV. The pump bench drives RUN from EN and grounds PARK, as a released guard does, and carries the guard's sense dividers as load, so its efficiency counts their current. The 100 uA stretch row misses at tt and ff_hot, and the three attempts to regain it are in the design notes. Against the run of a6ac1b9, where only the core was drawn, the efficiency is 1.5 to 1.6 points lower: the drawn clock generator draws 13.7 against 10.1 uA, and the guard's faster dividers draw twice the current. The supply current rose from 297 to 327 uA at tt, which was not traced to its parts.
 

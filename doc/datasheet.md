@@ -59,40 +59,40 @@ The corners are tt (tt, 3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, resistors and c
 
 ## Electrical characteristics
 
-Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml`, and the last four as in the block configurations (`pump_core`, `ldo`, `clkgen`, `guard`). Each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples, and the restart rows the range over their nine cases. In the extracted view the LDO, the clock generator, the pump core and the pump guard are their layouts extracted for capacitance, and the output capacitors and the plate keeper are schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted blocks. The run "make signoff, 1d37a5d" is the whole sign-off of that commit (`make signoff`), which ended with SIGNOFF PASS for all five configurations.
+Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml`, and the last four as in the block configurations (`pump_core`, `ldo`, `clkgen`, `guard`). Each limit is the one that the locked specification or the project row gives. Mismatch rows give the range over their samples, and the restart rows the range over their nine cases. In the extracted view the LDO, the clock generator, the pump core and the pump guard are their layouts extracted for capacitance, and the output capacitors and the plate keeper are schematic. signoff labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each of these runs carries the extracted blocks. The run "make signoff, ccf9d7f" is the whole sign-off of that commit (`make signoff`), which ended with SIGNOFF PASS for all five configurations; the circuit is that of 1d37a5d, and every figure is within 0.5 mV, 0.2 dB, 0.04 points and 36 ps of that run's, except three: the restart margins of the cases with charged outputs, which now end 6 us after their event (up to 7.8 mV lower), the restart junction figure of case 8 at tt (172.5 against 175.6 mV, with KLU), and guard_trip_pos, whose ramp is now twice as fast (10.6 to 13.6 mV higher; design notes, CI time).
 
 | row | condition | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.125 V | 4.146 V | 4.100 V | extracted | make signoff, 1d37a5d |
-| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.951 V | -1.974 V | -1.922 V | extracted | make signoff, 1d37a5d |
-| efficiency | from the 2.2 V rail to both outputs, clkgen, shifters and the guard's dividers counted | at least 55% | 60.1 % | 60.9 % | 59.0 % | extracted | make signoff, 1d37a5d |
-| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 68.4 mV | 61.1 mV | 77.5 mV | extracted | make signoff, 1d37a5d |
-| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 28.8 dB | 27.2 dB | 29.7 dB | extracted | make signoff, 1d37a5d |
-| vpos_100ua | 100 uA on each rail (stretch) | at least 3.9 V | 3.893 V | 3.927 V | 3.850 V | extracted | make signoff, 1d37a5d |
-| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV |  |  | extracted | make signoff, 1d37a5d |
-| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV | 174 mV | 123 mV | extracted | make signoff, 1d37a5d |
-| function_en_1v62 | as function, 1.62 V logic | at least 0 mV |  |  | 123 mV | extracted | make signoff, 1d37a5d |
-| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV |  | 174 mV |  | extracted | make signoff, 1d37a5d |
-| startup_time | both rails within 90% after EN rises (stretch) | at most 30 us | 5.43 us | 6.77 us | 4.76 us | extracted | make signoff, 1d37a5d |
-| junction_forward | largest well or substrate junction forward bias in start-up | at most 300 mV | 205 mV | 186 mV | 243 mV | extracted | make signoff, 1d37a5d |
-| restart | margin at the end of each of the nine restart cases | at least 0 mV | 133 to 342 mV | 85 to 347 mV | 117 to 335 mV | extracted | make signoff, 1d37a5d |
-| restart_junction | largest junction forward bias in each restart case | at most 400 mV | 126 to 338 mV | 128 to 303 mV | 126 to 294 mV | extracted | make signoff, 1d37a5d |
-| restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 211 mV | 191 mV | 237 mV | extracted | make signoff, 1d37a5d |
-| restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | make signoff, 1d37a5d |
-| idle_current | VDD current, outputs unloaded | at most 400 uA | 327 uA |  |  | extracted | make signoff, 1d37a5d |
-| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | make signoff, 1d37a5d |
-| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | make signoff, 1d37a5d |
-| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | schematic | make signoff, 1d37a5d |
-| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | extracted | make signoff, 1d37a5d |
-| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 4.33 to 4.48 ns | 5.01 to 5.23 ns | 3.79 to 3.91 ns | extracted | make signoff, 1d37a5d |
-| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 4.37 ns | 4.98 ns | 3.84 ns | extracted | make signoff, 1d37a5d |
-| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | extracted | make signoff, 1d37a5d |
-| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.10 % | 0.08 % | 0.11 % | model | make signoff, 1d37a5d |
-| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.126 V | 4.147 V | 4.101 V | model | make signoff, 1d37a5d |
-| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.960 V | -1.981 V | -1.933 V | model | make signoff, 1d37a5d |
-| ldo_vout_1ma | LDO block alone, 1 mA | 2.156 to 2.244 V | 2.201 V | 2.201 V | 2.202 V | extracted | make signoff, 1d37a5d |
-| clkgen_gap_switch | clock generator block driving the core, VNEG final | at least 2 ns | 4.45 ns | 5.18 ns | 3.87 ns | extracted | make signoff, 1d37a5d |
-| guard_trip_pos | guard block alone, VPOS - 2 VIN at the park | at most 300 mV | 176 mV | 137 mV | 221 mV | extracted | make signoff, 1d37a5d |
+| vpos | 50 uA on each rail, 50 mV of 50 kHz on VDD | at least 3.9 V | 4.125 V | 4.146 V | 4.101 V | extracted | make signoff, ccf9d7f |
+| vneg | 50 uA on each rail, 50 mV of 50 kHz on VDD | at most -1.8 V | -1.951 V | -1.974 V | -1.923 V | extracted | make signoff, ccf9d7f |
+| efficiency | from the 2.2 V rail to both outputs, clkgen, shifters and the guard's dividers counted | at least 55% | 60.1 % | 60.9 % | 59.0 % | extracted | make signoff, ccf9d7f |
+| vpos_ripple | peak-to-peak, 50 uA | at most 100 mV | 68.5 mV | 61.1 mV | 77.5 mV | extracted | make signoff, ccf9d7f |
+| rejection | VDD to VPOS at 50 kHz, 50 uA | at least 22 dB | 28.7 dB | 27.4 dB | 29.9 dB | extracted | make signoff, ccf9d7f |
+| vpos_100ua | 100 uA on each rail (stretch) | at least 3.9 V | 3.893 V | 3.927 V | 3.850 V | extracted | make signoff, ccf9d7f |
+| function_typical | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV |  |  | extracted | make signoff, ccf9d7f |
+| function | start-up from ground, margin to the nearer rail limit | at least 0 mV | 151 mV | 173 mV | 123 mV | extracted | make signoff, ccf9d7f |
+| function_en_1v62 | as function, 1.62 V logic | at least 0 mV |  |  | 123 mV | extracted | make signoff, ccf9d7f |
+| function_en_1v62_slow | as function, 1.62 V logic, VDD 3.6 V | at least 0 mV |  | 174 mV |  | extracted | make signoff, ccf9d7f |
+| startup_time | both rails within 90% after EN rises (stretch) | at most 30 us | 5.44 us | 6.77 us | 4.76 us | extracted | make signoff, ccf9d7f |
+| junction_forward | largest well or substrate junction forward bias in start-up | at most 300 mV | 205 mV | 186 mV | 243 mV | extracted | make signoff, ccf9d7f |
+| restart | margin at the end of each of the nine restart cases | at least 0 mV | 133 to 342 mV | 85 to 347 mV | 117 to 335 mV | extracted | make signoff, ccf9d7f |
+| restart_junction | largest junction forward bias in each restart case | at most 400 mV | 126 to 338 mV | 128 to 303 mV | 126 to 294 mV | extracted | make signoff, ccf9d7f |
+| restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 211 mV | 191 mV | 237 mV | extracted | make signoff, ccf9d7f |
+| restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | make signoff, ccf9d7f |
+| idle_current | VDD current, outputs unloaded | at most 400 uA | 327 uA |  |  | extracted | make signoff, ccf9d7f |
+| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | make signoff, ccf9d7f |
+| ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | make signoff, ccf9d7f |
+| ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | schematic | make signoff, ccf9d7f |
+| clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | extracted | make signoff, ccf9d7f |
+| gap_switch_mismatch | at the switch gates, VNEG final, 20 samples | at least 2 ns | 4.33 to 4.48 ns | 5.01 to 5.23 ns | 3.79 to 3.91 ns | extracted | make signoff, ccf9d7f |
+| gap_switch_vneg_ground | at the switch gates, VNEG from 0 V | at least 2 ns | 4.37 ns | 4.99 ns | 3.84 ns | extracted | make signoff, ccf9d7f |
+| core_vneg | core bench alone, 50 uA, outputs preset | at most -1.8 V | -1.959 V | -1.982 V | -1.931 V | extracted | make signoff, ccf9d7f |
+| model_agreement | model VPOS against the transistors' 15 us pump run, 50 uA | at most 3% | 0.10 % | 0.08 % | 0.11 % | model | make signoff, ccf9d7f |
+| model_vpos | model, 50 uA on each rail | at least 3.9 V | 4.126 V | 4.147 V | 4.101 V | model | make signoff, ccf9d7f |
+| model_vneg | model, 50 uA on each rail | at most -1.8 V | -1.960 V | -1.981 V | -1.933 V | model | make signoff, ccf9d7f |
+| ldo_vout_1ma | LDO block alone, 1 mA | 2.156 to 2.244 V | 2.201 V | 2.201 V | 2.202 V | extracted | make signoff, ccf9d7f |
+| clkgen_gap_switch | clock generator block driving the core, VNEG final | at least 2 ns | 4.45 ns | 5.17 ns | 3.87 ns | extracted | make signoff, ccf9d7f |
+| guard_trip_pos | guard block alone, VPOS - 2 VIN at the park | at most 300 mV | 188 mV | 151 mV | 232 mV | extracted | make signoff, ccf9d7f |
 
 The efficiency row keeps 4.0 points at ff_hot. Against the run of a6ac1b9, where only the core was drawn, it is 1.5 to 1.6 points lower, because the drawn clock generator draws 13.7 against 10.1 uA and the guard's divider strings, shortened so that they follow a supply dip, draw twice the current. The 100 uA stretch row misses at tt and ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement.
 
@@ -128,11 +128,11 @@ CLK sets the phases directly: P1 (charge) while CLK is high, then boost or inver
 
 ![Start-up from ground](startup.png)
 
-Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of make signoff, 1d37a5d, drawn blocks extracted, tt (ss_cold and ff_hot thin).
+Start-up of VIN, VPOS and VNEG from ground with 50 uA on each rail, startup bench of make signoff, ccf9d7f, drawn blocks extracted, tt (ss_cold and ff_hot thin).
 
 ![LDO loop gain and phase](ldo_loop.png)
 
-LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, ldo_loop bench of make signoff, 1d37a5d, schematic, tt (`make curves`).
+LDO loop gain and phase at 10 uA, 245 uA and 1 mA with C_LDO and the charge-phase load, ldo_loop bench of make signoff, ccf9d7f, schematic, tt (`make curves`).
 
 ![Efficiency sweep of the model](model_sweeps.png)
 

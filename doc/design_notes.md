@@ -226,3 +226,25 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.79 of the drawn widths.
 - The idle deck now holds them as the restart deck does (296.6 against 296.3 uA at tt), and the clockgen and idle benches run at reltol 1e-3. The whole `.ci/run` on a clean clone of a6ac1b9 with an empty HOME took 23.9 min on 8 cores, ended with SIGNOFF PASS for both configurations and an empty `signoff/pending`, and took about 160 run-minutes: restart 51.6 (27 runs), pump 34.5 (6), clockgen 23.9 (63), startup 23.3 (5), the faults 8.5 (Cneg 8.4), model 6.7 (3), pump_core 5.8 (3), idle 4.7, ldo_dc and ldo_loop under 1. This is under the 180 run-minutes that a 2-core machine can finish within CI's limit.
 - With the LDO, the clock generator and the pump guard drawn, the whole `.ci/run` on a clean clone of 4844afd with an empty HOME took 43 min on 8 cores and ended with SIGNOFF PASS for all five configurations, its 346 figures of `agapump` equal to those of `make signoff` on 1d37a5d. The spans of its run folders add up to about 313 run-minutes: restart 104.5 (27 runs), pump 64.1 (6), startup 45.7 (5), clockgen 40.7 (63) and 3.7 in the clock generator's own configuration, guard_block 21.4 (3), model 12.6 (3), idle 10.9, pump_core 8.1, ldo_dc, ldo_block and ldo_loop about 1. The five configurations run at once and keep more simulations going than the machine has cores, so each span is longer than the run alone would take, but the run is well over the 180 run-minutes that a 2-core machine needs. Every whole-circuit bench now simulates four extracted blocks, and the pump bench alone went from 34.5 to 64.1 run-minutes. No cut has been made for it yet, and the item is listed in `signoff/pending`.
 
+- CPU time in place of spans. With more simulations than cores, a run folder's span counts the time that its run waited for a core, so the spans overstate the run-minutes. From here the run-minutes of a whole sign-off are the CPU time (user and system) of `make signoff` and all its children, read with bash's `time`. One ngspice run uses one core, so on a 2-core machine the wall time is about half of it when both cores stay busy.
+- `make signoff` on ad7a586 (KLU, and the pump, start-up and idle decks capped at 2 ns) took 192 CPU-minutes and 32.4 min on 8 cores. Run-folder spans: restart 75.5 (27 runs), clockgen 26.5 (63), pump 23.1 (6), startup 22.2 (5), model 9.5 and its fault 6.6 (the model bench runs its block decks beside its pump run, so its CPU time is about twice its span), guard_block 8.0, idle 5.2 and pump_core 5.1.
+- Four cuts followed. Each was checked against the waveforms or figures of the longer run.
+  - **KLU.** All five configurations, the crossing configuration (which includes `signoff/agapump.toml`), the two resistance configurations and the model's decks use KLU in place of Sparse 1.3 (`options = "method=gear reltol=1e-4 klu"`). Restart case 1 at tt gave the same figures in 130 s of CPU against 163 s, two runs side by side with the machine otherwise idle, and case 2 gave the same figures in 177 s against 237 s. Over the whole sign-off KLU moved one figure by more than 0.5 mV: restart_junction of case 8 (VDD dip) at tt, 175.6 to 172.5 mV. The idle bench at tt took 257 against 314 s. The clock generator bench at tt took 43 s against 56 s, but the second figure was read under load.
+  - **Step caps.** The pump, start-up, idle, model pump and core decks gave no largest step, so ngspice held them to their 0.5 ns print step. They are now capped at 2 ns, one sim at tt each (`signoff sim ... --at tmax=2n` on copies of the decks with a tmax parameter):
+    - pump: VPOS and VNEG move by 0.13 mV, efficiency by 0.03 points and rejection by 0.08 dB, for 0.70 of the CPU time (563 against 806 s for the 50 and 100 uA runs).
+    - start-up: no margin moves by more than 0.12 mV and t90 by 0.4 ns, for 0.62 of the CPU time.
+    - idle: 0.03 uA, for 0.68.
+    - model: model_agreement 0.096 to 0.098%, and the model's pump run took 80 against 198 s.
+    - core: core_vneg by 0.1 mV (44 against 65 s).
+    - A 5 ns cap saved little more (start-up 771 against 787 s) and moved the start-up margins by 0.5 mV, so 2 ns was kept. On the clock generator bench a 1 ns cap saved 4% and moved the gap by 13 ps, so its 0.5 ns cap was kept.
+  - **Start-up ends at 14 us.** That is 13 us after EN, about twice the slowest t90 (6.77 us at ss_cold). Cut from the 20 us waveforms of every start-up run, the margins read within 0.5 mV of their 20 us values, and t90 and the junction figure are unchanged (the function rows 173.6 against 173.2 mV at ss_cold). At 12 us they would lose up to 3.7 mV.
+  - **Restart cases end 6 us after their event when the outputs stay charged through it** (cases 1, 3, 4, 5 and 8). A start from drained outputs (cases 0, 2, 6 and 7) keeps 8 us. Cut from the 8 us waveforms of all 27 runs:
+    - Every junction peak falls within 3 us of the event, and every pump-enable rise within 4 us. At ss_cold, case 3's rise comes between 3 and 4 us.
+    - At 6 us the charged cases' margins are within 8 mV of their 8 us values (ss_cold case 1: 165.3 against 173.1 mV).
+    - Drained starts cannot be cut: at 6 us ss_cold case 2 still reads -539 mV.
+  - **Guard block ramps at twice the slope** (VPOS 20 mV/us, VNEG 15 mV/us; 46 us against 86 us). The sense lags a ramp, so a faster ramp can only raise the trip readings, towards the row's maximum. guard_trip_pos reads 187.8 / 150.9 / 232.1 mV against 175.6 / 137.3 / 221.5 mV (tt / ss_cold / ff_hot), and the VNEG trip reads 42.1 / 30.9 / 77.0 mV against 38.3 / 26.7 / 73.1 mV.
+- Two parts of the whole run were left as they are. The restart cases with 20 us of standby or a stopped clock let the loaded outputs drain to ground, where the T and B leak showed up at ff_hot, so those 20 us stay. The pump bench's 50 us is its 10 us of settling and two ripple periods.
+- `make signoff` now runs the whole circuit's configuration on every core and the four block configurations one after another beside it on one core. Before, all five started at once, each on every core. Two effects:
+  - On 2 cores no long run is left alone on one core at the end.
+  - Apart from the model bench's block decks, which run beside its pump run, at most one simulation more runs than the machine has cores, so each run stays well inside its bench time-out. This was not run on a 2-core machine.
+- `make signoff` on ccf9d7f took 137 CPU-minutes (8130 s user and 75 s system) and 19.2 min on 8 cores. It ended with SIGNOFF PASS for all five configurations. Run-folder spans: restart 57.3, clockgen 25.7, pump 23.2, startup 12.1, guard_block 7.7, model 6.2, pump_core 6.1, ldo_block 5.4, idle 4.7 and clkgen 2.0. These are longer than the runs' CPU time, since nine simulations shared eight cores. ldo_block ran 13 s alone at tt against 2.6 min in the whole run. 137 CPU-minutes is under the 180 run-minutes that a 2-core machine can finish within CI's limit, and the row leaves `signoff/pending`. The note under the datasheet's table says how its figures moved against those of 1d37a5d.
