@@ -69,4 +69,30 @@ After the divider change, the supply check and the drawing of the LDO, the clock
 | VDD dip (case 8) | at most 400 mV | 134.4 mV | 170.0 mV | 151.3 mV | 158.1 mV | 134.4 mV | 157.9 mV |
 | pump-enable rises, nine cases | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The pump, start-up, clockgen and LDO benches were not rerun on this circuit at the crossings. Their figures above come from the circuit before those changes.
+Those restart runs predate the cut of the restart cases with charged outputs to 6 us after their event (design notes, CI time), and were not rerun after it.
+
+## Other benches on the final circuit
+
+The pump, start-up, clockgen, ldo_dc and ldo_loop benches were rerun at their crossings on 40c0da5, whose circuit and decks are those of ccf9d7f (`python3 crossings/run.py --bench pump --bench startup --bench clockgen --bench ldo_dc --bench ldo_loop -j 4`, every drawn block extracted, KLU, the start-up run ending 13 us after EN). Every command exited 0. Every row holds at every crossing but the 100 uA stretch row, which misses at ff_hot_3v0 and ss_hot_3v0_low_rc, as before. Each start-up figure is the run at the crossing's own supply and logic level.
+
+| row | limit | ss_cold_3v6 | ff_hot_3v0 | ss_hot_3v0_low_rc | ff_cold_3v6_high_rc | ss_cold_3v6_en1v62 | ff_cold_3v6_high_rc_en1v62 |
+|---|---|---|---|---|---|---|---|
+| VPOS (pump) | at least 3.9 V | 4.134 V | 4.116 V | 4.070 V | 4.168 V | | |
+| VNEG (pump) | at most -1.8 V | -1.961 V | -1.937 V | -1.897 V | -1.990 V | | |
+| efficiency from VIN (pump) | at least 55% | 60.7% | 59.3% | 59.2% | 60.7% | | |
+| VPOS ripple (pump) | at most 100 mV | 68.9 mV | 67.9 mV | 75.8 mV | 62.2 mV | | |
+| rejection at 50 kHz (pump) | at least 22 dB | 30.7 dB | 26.5 dB | 28.2 dB | 29.3 dB | | |
+| VPOS at 100 uA (pump, stretch) | at least 3.9 V | 3.906 V | 3.878 V, **missed** | 3.777 V, **missed** | 3.978 V | | |
+| start-up margin (startup) | at least 0 mV | 160.4 mV | 137.3 mV | 96.7 mV | 189.5 mV | | |
+| start-up margin with 1.62 V logic (startup) | at least 0 mV | 160.4 mV | 137.3 mV | 96.7 mV | 189.6 mV | | |
+| start-up time to 90% (startup, stretch) | at most 30 us | 5.60 us | 5.43 us | 5.77 us | 5.11 us | | |
+| start-up junction forward bias (startup) | at most 300 mV | 197.7 mV | 232.8 mV | 226.1 mV | 207.3 mV | | |
+| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 69.4 deg | 67.5 deg | 65.0 deg | 70.9 deg | 69.4 deg | 70.9 deg |
+| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 68.8 deg | 83.6 deg | 81.1 deg | 65.9 deg | 68.8 deg | 65.9 deg |
+| LDO loop gain at 50 kHz, pump load (ldo_loop) | at least 32 dB | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
+| LDO output, nominal (ldo_dc, drawn LDO) | 2.156 to 2.244 V | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
+| clock gap at clkgen (clockgen) | at least 2 ns | 5.41 ns | 4.73 ns | 5.53 ns | 4.50 ns | 5.37 ns | 4.49 ns |
+| switch-gate gap, VNEG final and from 0 V (clockgen) | at least 2 ns | 4.70 ns | 4.12 ns | 4.76 ns | 3.92 ns | 4.69 ns | 3.92 ns |
+
+Against the table above from before the drawings, the efficiency is 1.4 to 1.6 points lower at each crossing, as at the locked corners. The clock generator draws 13.4 to 14.5 uA. The LDO benches' figures are unchanged, because ldo_loop simulates the LDO's schematic and the drawn LDO's output moves by less than 1 mV.
+

@@ -189,7 +189,7 @@ The LDO block holds ldo_core, ldo_divider, the EN receiver, the Miller capacitor
 - The input pair stands as M1 M2 M2 M1 M1 M2 M2 M1 in 10 um devices and the mirror as M3 M4 M4 M3 in 3 um devices, each row with a dummy at both ends. The 11 divider units interleave the string's two halves, with a dummy unit at each end. A p+ ring to the divider's own VSS track encloses the pair, the divider and the FB and VREF tracks.
 - The pass device carries via strips on every finger and metal2 to metal4 straps with via arrays. Its drain strap sits on an 8 um metal4 VLDO bar along C_LDO's top edge. C_LDO's metal3 bottom plates form one sheet joined to a 20 um VSS bar.
 - The amplifier's VSS track, the divider's VSS track and C_LDO's bar meet only at the VSS port, and the amplifier's VDD meets the pass device's only at the VDD port. The divider senses VLDO on its own track. The bleed resistor stands next to the pair, so that its 170 uA does not pass the bias diode and the tail.
-- The resistance-and-capacitance extraction gives VLDO at 1 mA 2.8 mV lower than the capacitance-only one at tt and 3.2 mV at ff_hot (`make rc`, run by hand on the four LDO runs). Most of it is VSS wiring in the divider's return, which also passes the substrate resistors that Magic puts between tap rings. It was 3.6 and 4.1 mV before the divider got its own tracks and its string was turned round to end next to the ring's VSS riser.
+- The resistance-and-capacitance extraction gives VLDO at 1 mA 2.8 mV lower than the capacitance-only one at tt and 3.2 mV at ff_hot (first read on the four LDO runs made by hand with the target's commands; the whole `make rc` on 40c0da5, with KLU and the core bench capped at 2 ns, gave the same 2.8 and 3.2 mV, and for the core 4.136 / -1.959 V and 65.69% against 4.120 / -1.947 V and 65.67% at tt and 4.110 / -1.931 V and 64.62% against 4.096 / -1.918 V and 64.62% at ff_hot, a loss of 15 mV of VPOS and 12 mV of VNEG at both corners). Most of it is VSS wiring in the divider's return, which also passes the substrate resistors that Magic puts between tap rings. It was 3.6 and 4.1 mV before the divider got its own tracks and its string was turned round to end next to the ring's VSS riser.
 - Failures met: a single 46 by 46 um MIM has no plate stubs beyond its edges, so the Miller capacitor's feeds missed both plates and LVS found them open. The nulling resistor's exit drew two metal1 risers 0.12 um apart (m1.2). Narrow metal2 lines that ended on a via1 or via2 broke the enclosure rules (m2.5, via2.5 and Magic's via2.4a), so every via1 and via2 now gets a 0.45 or 0.5 um metal2 pad. The queued cuts of `lib.tcl` are painted into whichever cell is open at the next flush, and a via3 of the C_LDO bar landed inside the pass device's cell, so the script flushes before it draws that device.
 
 ## Model
