@@ -236,7 +236,7 @@ Corner figures of F2, F4, F7 and F9 come from the whole sign-off of commit 1d37a
      - high
      - fixed
      - Restart, startup, idle, pump and clockgen benches at reltol 1e-3 (figures move by at most 3 mV, 0.09 points, 0.11 dB and 47 ps towards the gap limit), restart step capped at 5 ns, startup ends at 20 us, clockgen step cap 0.5 ns, and the pump bench without the guard's logic (its dividers stay as load). With the blocks drawn: KLU in every simulation, the pump, start-up, idle, model pump and core decks capped at 2 ns, start-up ending 13 us after EN, restart cases with charged outputs ending 6 us after their event, the guard block's ramps twice as fast, and the block configurations run one after another on one core beside the whole circuit's (design notes, CI time).
-     - ``.ci/run`` on a clean clone of a6ac1b9: 23.9 min on 8 cores, about 160 run-minutes. On a clean clone of 4844afd, with the LDO, the clock generator and the guard drawn and extracted: 43 min on 8 cores and about 313 run-minutes of run-folder spans with five configurations at once (restart 104.5, pump 64.1, startup 45.7, clockgen 44.4, guard_block 21.4), over the 180 that a 2-core machine needs. ``make signoff`` on ccf9d7f: 137 CPU-minutes, 19.2 min on 8 cores, SIGNOFF PASS for all five configurations.
+     - ``.ci/run`` on a clean clone of a6ac1b9: 23.9 min on 8 cores, about 160 run-minutes. On a clean clone of 4844afd, with the LDO, the clock generator and the guard drawn and extracted: 43 min on 8 cores and about 313 run-minutes of run-folder spans with five configurations at once (restart 104.5, pump 64.1, startup 45.7, clockgen 44.4, guard_block 21.4), over the 180 that a 2-core machine needs. ``make signoff`` on ccf9d7f: 137 CPU-minutes, 19.2 min on 8 cores, SIGNOFF PASS for all five configurations. ``.ci/run`` on a clean clone of b32f154: 21.1 min on 8 cores, 149 CPU-minutes with installs and layouts, SIGNOFF PASS for all five.
    * - F10
      - A clock stopped with EN high held one phase, so VHI followed a draining VPOS and the restart forward-biased the wells.
      - high

@@ -173,15 +173,15 @@ The same target runs the LDO's own bench (`benches/ldo_block.sp`, 1 mA load) on 
 
 ## Area
 
-Each drawn block's area is the bounding box that signoff reports (CELL.area_um2 of the block's own configuration) in AREA_RUN. Cpos and Cneg are not drawn yet, so the area of the whole IP is not known; it will exceed the sum of the blocks plus the 198,000 um2 of the two output capacitors' plates.
+Each drawn block's area is the bounding box that signoff reports (CELL.area_um2 of the block's own configuration) in the run "make signoff, ccf9d7f", rounded to 1 um2. Cpos and Cneg are not drawn yet, so the area of the whole IP is not known; it will exceed the sum of the blocks plus the 198,000 um2 of the two output capacitors' plates.
 
 | block | area | contents |
 |---|---|---|
 | ldo | 331,739 um2 | error amplifier, pass device, divider, EN receiver, Miller capacitor, C_LDO |
-| pump_core | 200,530 um2 | switches, level shifters, well selector, Cf, Cvhi |
-| pump_guard | 168,580 um2 | junction sense, supply check, clock watch, release logic, delays |
+| pump_core | 200,531 um2 | switches, level shifters, well selector, Cf, Cvhi |
+| pump_guard | 168,582 um2 | junction sense, supply check, clock watch, release logic, delays |
 | clkgen | 3,043 um2 | receivers, NOR loop, delay cells, toggle, buffers, T-plate gates |
-| sum | 703,892 um2 | |
+| sum | 703,895 um2 | |
 
 The MIM arrays take the plate areas below, counted as units times unit size without the spacing between units.
 
