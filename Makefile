@@ -81,8 +81,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The whole circuit's configuration runs on every core while the four block configurations run one after another
-# beside it on one core, so that the cores stay busy to the end on two cores as on eight and no long run is left
-# alone on one core at the end. Each log is printed once all have ended.
+# beside it on one core, so that on two cores as on eight no long run is left alone on one core at the end. Each
+# log is printed once all have ended.
 CORES ?= $(shell nproc)
 BLOCK_CONFIGS := $(filter-out signoff/agapump.toml,$(CONFIGS))
 

@@ -160,16 +160,16 @@ The drawn pump guard: the dividers, comparators and bias inside their p+ ring, t
 
 ## Wiring resistance
 
-CI simulates the core extracted for capacitance only. `make rc` runs the core bench (P1, P2 and P3 from sources, so the clock generator is not counted in its efficiency) on that extraction and on one with wire and via resistance as well. On the drawn core at commit ffd9839, whose geometry equals that of 8bb61a9:
+CI simulates the core extracted for capacitance only. `make rc` runs the core bench (P1, P2 and P3 from sources, so the clock generator is not counted in its efficiency) on that extraction and on one with wire and via resistance as well. The whole target was run on 40c0da5, whose layouts and benches are those of ccf9d7f (`make rc`, KLU, core bench capped at 2 ns):
 
 | corner | view | VPOS | VNEG | core efficiency |
 |---|---|---|---|---|
-| tt | extracted capacitance | 4.136 V | -1.959 V | 65.66% |
-| tt | extracted resistance and capacitance | 4.120 V | -1.947 V | 65.63% |
-| ff_hot | extracted capacitance | 4.110 V | -1.930 V | 64.58% |
-| ff_hot | extracted resistance and capacitance | 4.096 V | -1.918 V | 64.58% |
+| tt | extracted capacitance | 4.136 V | -1.959 V | 65.69% |
+| tt | extracted resistance and capacitance | 4.120 V | -1.947 V | 65.67% |
+| ff_hot | extracted capacitance | 4.110 V | -1.931 V | 64.62% |
+| ff_hot | extracted resistance and capacitance | 4.096 V | -1.918 V | 64.62% |
 
-The same target runs the LDO's own bench (`benches/ldo_block.sp`, 1 mA load) on both extractions of the drawn LDO. The wiring's resistance lowers VLDO by 2.8 mV at tt (2.2012 against 2.1984 V) and by 3.2 mV at ff_hot (2.2020 against 2.1989 V), mostly in the divider's VSS return. These four runs were made one by one with the commands of the target, on the drawing of e494b4d, whose LDO is that of the final commit.
+The same target runs the LDO's own bench (`benches/ldo_block.sp`, 1 mA load) on both extractions of the drawn LDO. The wiring's resistance lowers VLDO by 2.8 mV at tt (2.2012 against 2.1984 V) and by 3.2 mV at ff_hot (2.2020 against 2.1989 V), mostly in the divider's VSS return. The same figures came from four earlier runs of the target's commands made by hand on e494b4d, whose LDO is that of the final commit.
 
 ## Area
 
