@@ -57,7 +57,7 @@ The LDO (with C_LDO), the clock generator, the pump core and the pump guard are 
 | restart junction forward bias, nine cases | at most 400 mV | 126 to 338 mV | 128 to 303 mV | 126 to 294 mV | restart | drawn blocks extracted |
 | restart pump-enable rises, nine cases | exactly 1 | 1 | 1 | 1 | restart | drawn blocks extracted |
 | power-up junction forward bias (restart case 0) | at most 300 mV | 211 mV | 191 mV | 237 mV | restart | drawn blocks extracted |
-| LDO phase margin, 10 uA and 1 mA | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
+| LDO phase margin, 10 uA and 1 mA, with C_LDO and Cf held in its charge phase | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | ldo_loop | schematic |
 | LDO loop gain at 50 kHz, pump load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | ldo_loop | schematic |
 | LDO output, 30 samples a corner | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | ldo_dc | extracted LDO |
 | clock gap, 20 samples a corner | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | clockgen | extracted clock generator and core |

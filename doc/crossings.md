@@ -42,8 +42,8 @@ The start-up bench also gets `--at vdd=V --at vdig=1.62[,1.98]` with the crossin
 | restart junction forward bias, nine cases | at most 400 mV | 125 to 221 mV | 125 to 300 mV | 126 to 351 mV | 148 to 463 mV, **missed** (case 8) | 125 to 221 mV | 142 to 462 mV, **missed** (case 8) |
 | power-up junction forward bias (restart case 0) | at most 300 mV | 155.5 mV | 300.4 mV, **missed** | 265.1 mV | 161.3 mV | 155.2 mV | 160.2 mV |
 | pump-enable rises, nine cases | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 69.4 deg | 67.5 deg | 65.0 deg | 70.9 deg | 69.4 deg | 70.9 deg |
-| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 68.8 deg | 83.6 deg | 81.1 deg | 65.9 deg | 68.8 deg | 65.9 deg |
+| LDO phase margin at 10 uA, with C_LDO and Cf held in its charge phase (ldo_loop) | at least 45 deg | 69.4 deg | 67.5 deg | 65.0 deg | 70.9 deg | 69.4 deg | 70.9 deg |
+| LDO phase margin at 1 mA, with C_LDO and Cf held in its charge phase (ldo_loop) | at least 45 deg | 68.8 deg | 83.6 deg | 81.1 deg | 65.9 deg | 68.8 deg | 65.9 deg |
 | LDO loop gain at 50 kHz, pump load (ldo_loop) | at least 32 dB | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
 | LDO output, nominal (ldo_dc) | 2.156 to 2.244 V | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
 | clock gap at clkgen (clockgen, drawn clock generator) | at least 2 ns | 5.40 ns | 4.74 ns | 5.54 ns | 4.50 ns | 5.38 ns | 4.50 ns |
@@ -87,8 +87,8 @@ The pump, start-up, clockgen, ldo_dc and ldo_loop benches were rerun at their cr
 | start-up margin with 1.62 V logic (startup) | at least 0 mV | 160.4 mV | 137.3 mV | 96.7 mV | 189.6 mV | | |
 | start-up time to 90% (startup, stretch) | at most 30 us | 5.60 us | 5.43 us | 5.77 us | 5.11 us | | |
 | start-up junction forward bias (startup) | at most 300 mV | 197.7 mV | 232.8 mV | 226.1 mV | 207.3 mV | | |
-| LDO phase margin at 10 uA (ldo_loop) | at least 45 deg | 69.4 deg | 67.5 deg | 65.0 deg | 70.9 deg | 69.4 deg | 70.9 deg |
-| LDO phase margin at 1 mA (ldo_loop) | at least 45 deg | 68.8 deg | 83.6 deg | 81.1 deg | 65.9 deg | 68.8 deg | 65.9 deg |
+| LDO phase margin at 10 uA, with C_LDO and Cf held in its charge phase (ldo_loop) | at least 45 deg | 69.4 deg | 67.5 deg | 65.0 deg | 70.9 deg | 69.4 deg | 70.9 deg |
+| LDO phase margin at 1 mA, with C_LDO and Cf held in its charge phase (ldo_loop) | at least 45 deg | 68.8 deg | 83.6 deg | 81.1 deg | 65.9 deg | 68.8 deg | 65.9 deg |
 | LDO loop gain at 50 kHz, pump load (ldo_loop) | at least 32 dB | 37.1 dB | 32.7 dB | 34.7 dB | 35.3 dB | 37.1 dB | 35.3 dB |
 | LDO output, nominal (ldo_dc, drawn LDO) | 2.156 to 2.244 V | 2.201 V | 2.202 V | 2.202 V | 2.201 V | 2.201 V | 2.201 V |
 | clock gap at clkgen (clockgen) | at least 2 ns | 5.41 ns | 4.73 ns | 5.53 ns | 4.50 ns | 5.37 ns | 4.49 ns |

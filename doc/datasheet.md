@@ -80,7 +80,7 @@ Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml`, a
 | restart_junction_ground | the same in power-up from ground with EN high (case 0) | at most 300 mV | 211 mV | 191 mV | 237 mV | extracted | make signoff, ccf9d7f |
 | restart_enable | pump-enable rises in each restart case | exactly 1 | 1 | 1 | 1 | extracted | make signoff, ccf9d7f |
 | idle_current | VDD current, outputs unloaded | at most 400 uA | 327 uA |  |  | extracted | make signoff, ccf9d7f |
-| ldo_phase_margin | 10 uA / 1 mA load | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | make signoff, ccf9d7f |
+| ldo_phase_margin | 10 uA / 1 mA, with C_LDO and Cf held in its charge phase | at least 45 deg | 68.8 / 77.0 deg | 71.3 / 76.7 deg | 66.3 / 77.6 deg | schematic | make signoff, ccf9d7f |
 | ldo_loop_gain_pump | 50 kHz, 245 uA with the charge-phase load | at least 32 dB | 35.0 dB | 33.7 dB | 36.2 dB | schematic | make signoff, ccf9d7f |
 | ldo_vout_mismatch | 250 uA, 30 samples | 2.156 to 2.244 V | 2.197 to 2.208 V | 2.196 to 2.208 V | 2.198 to 2.209 V | schematic | make signoff, ccf9d7f |
 | clock_gap_mismatch | at clkgen, 20 samples | at least 2 ns | 4.93 to 5.07 ns | 5.65 to 5.84 ns | 4.37 to 4.49 ns | extracted | make signoff, ccf9d7f |
@@ -94,13 +94,15 @@ Rows are named as in `signoff/agapump.limits.toml` and `signoff/agapump.toml`, a
 | clkgen_gap_switch | clock generator block driving the core, VNEG final | at least 2 ns | 4.45 ns | 5.17 ns | 3.87 ns | extracted | make signoff, ccf9d7f |
 | guard_trip_pos | guard block alone, VPOS - 2 VIN at the park | at most 300 mV | 188 mV | 151 mV | 232 mV | extracted | make signoff, ccf9d7f |
 
+Without Cf on VIN, as in the invert phase and while the pump is parked, the LDO phase margin at 1 mA is lower.
+
 The efficiency row keeps 4.0 points at ff_hot. Against the run of a6ac1b9, where only the core was drawn, it is 1.5 to 1.6 points lower, because the drawn clock generator draws 13.7 against 10.1 uA and the guard's divider strings, shortened so that they follow a supply dip, draw twice the current. The 100 uA stretch row misses at tt and ff_hot. Magic most likely counts the metal4 over metal3 inside the MIM units twice (5.33 pF between T and B), which makes core_vneg about 7 mV optimistic and costs no efficiency (design notes, Pump core layout). The model takes its parameters from the model bench's own block simulations at each corner (extracted core, LDO and clock generator). Its VPOS and VNEG are held to the specification's limits and its VPOS to the transistors by model_agreement.
 
 ## Start-up and restart
 
 The pump guard, in the VDD domain, parks the pump whenever it must not switch: while EN is low, while VDD is too low for its own comparators to decide (below about two PMOS thresholds, 2.26 V at tt and 2.45 V at ss_cold in a 10 us ramp), when CLK has stayed low or high for about 0.7 us, and when a boost would forward-bias a plate junction. A supply that low counts as EN low, so the LDO also waits for it, and a power-up with EN already high starts from VIN at ground like an EN rise. Parked, S3 and S4 hold both plates of Cf at VSS, so Cf is empty. The guard releases the pump once VPOS is below 2 VIN and abs(VNEG) below VIN, each with a small lean towards safe (static VPOS trip 137 to 221 mV over the corners, guard_trip_pos on the drawn guard alone). Cf then refills from VIN, and the pump runs once the junction sense reads safe again. A start from ground is therefore released at once and starts soft with VIN. Without bias, and while EN is low, the guard reads unsafe, so it holds the pump whenever it cannot decide. After EN falls, the LDO stays on for about 1.3 us, until Cf is empty, and a keeper then holds T at VSS for the rest of the standby.
 
-With EN low the LDO is off and VIN sits at ground, and VPOS and VNEG keep their charge apart from their loads. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost.
+With EN low the LDO is off and VIN sits at ground. VNEG keeps its charge apart from its load. VPOS shares its charge with the VHI reservoir, which returns to VIN, so it steps down as VIN collapses and rises again when VIN returns. The VNEG shifters work as plain 0/VIN inverters while VNEG is at ground and widen their swing as VNEG falls. VHI follows the highest of VIN, VPOS and the top plate T, and a link PMOS ties VHI to T in every boost.
 
 The restart bench holds nine sequences with charged outputs, each ending 8 us after its event:
 
