@@ -38,7 +38,7 @@ The clock frequency and switch widths come from the sizing script (`python3 -m s
 
 ## Results
 
-The LDO (with C_LDO), the clock generator, the pump core and the pump guard are drawn (`doc/*_layout.png`). Each has a configuration of kind analog in `signoff/` with DRC, LVS and one row on the block alone, and every whole-circuit bench of `signoff/agapump.toml` simulates the four blocks from their capacitance extraction. Cpos, Cneg, the plate keeper and the top level are still schematics. The figures below come from the whole sign-off run of `make signoff` on commit ccf9d7f, which ended with SIGNOFF PASS for all five configurations (figures in `build/signoff/NAME/spec/values.csv`) and took 137 CPU-minutes, 19.2 min on 8 cores, under the 180 run-minutes that a 2-core machine can finish within CI's limit (design notes, CI time). `.ci/run` on a clean clone of b32f154 with an empty HOME gave SIGNOFF PASS for all five and the same figures in 21.1 min on 8 cores (149 CPU-minutes with installs and layouts). signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries each drawn block extracted by Magic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
+The LDO (with C_LDO), the clock generator, the pump core and the pump guard are drawn (`doc/*_layout.png`). Each has a configuration of kind analog in `signoff/` with DRC, LVS and one row on the block alone, and every whole-circuit bench of `signoff/agapump.toml` simulates the four blocks from their capacitance extraction. Cpos, Cneg, the plate keeper and the top level are still schematics. The figures below come from the whole sign-off run of `make signoff` on commit ccf9d7f, which ended with SIGNOFF PASS for all five configurations (figures in `build/signoff/NAME/spec/values.csv`) and took 137 CPU-minutes, 19.2 min on 8 cores, under the 180 run-minutes that a 2-core machine can finish within CI's limit (design notes, CI time). `.ci/run` on a clean clone of b32f154 with an empty HOME gave SIGNOFF PASS for all five and the same figures in 21.1 min on 8 cores (149 CPU-minutes with installs and layouts). On a slower machine, `.ci/run` on a clean clone of 936474d, the same circuit and decks, gave the same verdicts and figures in 45.3 min on 8 cores and 321 CPU-minutes, over the 180 run-minutes; that row is in `signoff/pending`. signoff's table labels every figure of the `agapump` configuration (kind models) as schematic, but the netlist of each run (`cells.spice`) carries each drawn block extracted by Magic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, high passives) and ff_hot (3.6 V, 85 C, low passives). Rows over samples or cases give the range.
 
 | row | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|

@@ -249,3 +249,4 @@ The sizing script's W_opt at tt is 26.8 um of S4, 0.79 of the drawn widths.
   - Apart from the model bench's block decks, which run beside its pump run, at most one simulation more runs than the machine has cores, so each run stays well inside its bench time-out. This was not run on a 2-core machine.
 - `make signoff` on ccf9d7f took 137 CPU-minutes (8130 s user and 75 s system) and 19.2 min on 8 cores. It ended with SIGNOFF PASS for all five configurations. Run-folder spans: restart 57.3, clockgen 25.7, pump 23.2, startup 12.1, guard_block 7.7, model 6.2, pump_core 6.1, ldo_block 5.4, idle 4.7 and clkgen 2.0. These are longer than the runs' CPU time, since nine simulations shared eight cores. ldo_block ran 13 s alone at tt against 2.6 min in the whole run. 137 CPU-minutes is under the 180 run-minutes that a 2-core machine can finish within CI's limit, and the row leaves `signoff/pending`. The note under the datasheet's table says how its figures moved against those of 1d37a5d.
 - `.ci/run` on a clean clone of b32f154 with an empty HOME returned 0 after 21.1 min on 8 cores. It used 149 CPU-minutes, counting the package installs, netlists, layouts and pytest. It ended with SIGNOFF PASS for all five configurations, and its 346 figures of `agapump` and those of the four block configurations equal those of `make signoff` on ccf9d7f.
+- `.ci/run` on a clean clone of 936474d, whose circuit and decks are those of ccf9d7f, with an empty HOME returned 0 after 45.3 min on 8 cores and used 321 CPU-minutes (19166 s user, 123 s system). It ended with SIGNOFF PASS for all five configurations, and every figure that the datasheet gives from `make signoff` on ccf9d7f read the same at the datasheet's precision. Run-folder spans: restart 139.2, clockgen 59.2, pump 55.7, startup 29.7, guard_block 17.6, pump_core 12.4, model 11.5, idle 10.1, ldo_block 5.5 and clkgen 4.0; the whole circuit's benches took 1.9 to 2.4 times their spans in the run of b32f154. The circuit and decks being the same, the machine was slower. At that speed the run exceeds the 180 run-minutes, so the row is back in `signoff/pending`.
